@@ -1,0 +1,57 @@
+# cromag build: netlists, benches, sign-off and tests
+
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := cromag_core cromag_bias cromag_load cromag_cmfb cromag_caldac cromag_comp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCH ?= channel
+CORNER ?= tt
+CONFIG := signoff/cromag.toml
+
+.PHONY: all deps netlist rtl sim signoff test crossings clean
+
+all: deps netlist rtl
+
+# Python packages the scripts and the model import
+deps: build/.deps
+build/.deps: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+# xschem 3.4 writes the top level as a commented subcircuit: uncomment it and drop .end
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# Icarus images of the search logic: the testbench, and the wrapper for ngspice d_cosim
+RTL := rtl/cromag_search.sv
+
+rtl: build/rtl/tb_cromag_search.vvp build/rtl/cromag_search_cosim.vvp build/rtl/cromag_search_cosim.inc
+
+build/rtl/%.vvp: tb/%.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s $* -o $@ $(RTL) $<
+
+# d_cosim model for benches/search_cosim.inc, with the path that Icarus opens
+build/rtl/cromag_search_cosim.inc: build/rtl/cromag_search_cosim.vvp
+	printf '.model cromag_search_logic d_cosim simulation="ivlng" sim_args=["%s"]\n' $(CURDIR)/$< > $@
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+* cromag noise: input-referred current noise from .noise, referred to the source of Iin
+.include benches/channel.inc
+.include benches/static.inc
+
+vdd vdd 0 {vdd}
+iin 0 fin dc 0 ac 1
+
+.control
+set num_threads=1
+op
+noise v(outp,outn) iin dec 50 1 1k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,260 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import acmeas
+import cmmeas
+import flip
+import loopgain
+import noisemeas
+import settle
+import wrdata
+from conftest import ROOT
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_complex(path, frequency, vectors):
+    names = ["frequency"]
+    columns = [frequency]
+    for name, value in vectors.items():
+        names += [name, name]
+        columns += [value.real, value.imag]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# comparator ramp: 100 kHz clock, decision latched after each rising edge
+
+def ramp_run(flip_at, polarity=1, slope=0.2e-9 / 1e-6, start=-60e-9, duration=600e-6):
+    time = np.arange(0, duration, 50e-9)
+    clock = np.where((time % 10e-6) < 5e-6, 1.2, 0.0)
+    iin = start + slope * time
+    edges = np.floor(time / 10e-6) * 10e-6
+    held = start + slope * edges
+    decision = (held > flip_at) if polarity > 0 else (held < flip_at)
+    cmp = np.where(decision, 1.2, 0.0)
+    return {"time": time, "v(clk)": clock, "v(cmp)": cmp, "iin": iin}
+
+
+def test_flip_known_answer():
+    run = ramp_run(17e-9)
+    found = flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
+    # 2 nA per decision: within one decision of 17 nA, far from 34 or 8.5
+    assert abs(found - 17e-9) < 2e-9
+
+
+def test_flip_negative_offset():
+    run = ramp_run(-23e-9)
+    found = flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
+    assert abs(found + 23e-9) < 2e-9
+
+
+def test_flip_swapped_polarity_fails():
+    run = ramp_run(17e-9, polarity=-1)
+    with pytest.raises(ValueError, match="polarity"):
+        flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
+
+
+def test_flip_outside_window_fails():
+    run = ramp_run(200e-9)
+    with pytest.raises(ValueError, match="no 0-to-1 flip"):
+        flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
+
+
+def test_flip_script_prints_magnitude(tmp_path, capsys):
+    path = tmp_path / "ramp.txt"
+    write_table(path, ramp_run(-23e-9))
+    assert flip.main([str(path), "--window", "trimmed_na", "0", "600e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(lines["trimmed_na"]) - 23) < 2
+    assert float(lines["trimmed_signed_na"]) < 0
+
+
+def test_flip_script_two_windows(tmp_path, capsys):
+    first = ramp_run(-23e-9, duration=600e-6)
+    second = ramp_run(31e-9, duration=600e-6)
+    run = {name: np.concatenate([first[name], second[name] if name != "time" else second[name] + 600e-6])
+           for name in first}
+    path = tmp_path / "ramps.txt"
+    write_table(path, run)
+    assert flip.main([str(path), "--window", "untrimmed_na", "0", "590e-6",
+                      "--window", "trimmed_na", "600e-6", "1190e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(lines["untrimmed_signed_na"]) + 23) < 2
+    assert abs(float(lines["trimmed_signed_na"]) - 31) < 2
+
+
+def test_flip_script_missing_waveform_fails(tmp_path):
+    run = ramp_run(17e-9)
+    del run["v(cmp)"]
+    path = tmp_path / "ramp.txt"
+    write_table(path, run)
+    assert flip.main([str(path), "--window", "trimmed_na", "0", "600e-6"]) == 1
+
+
+# AC: one pole at 500 kHz, 180 kOhm
+
+def ac_response(rt=180e3, pole=500e3, sign=1, common_ratio=1e-3):
+    frequency = np.logspace(0, 8, 161)
+    differential = sign * rt / (1 + 1j * frequency / pole)
+    common = common_ratio * rt / (1 + 1j * frequency / pole)
+    return frequency, differential, common
+
+
+def test_ac_known_answer(tmp_path, capsys):
+    frequency, differential, common = ac_response()
+    path = tmp_path / "ac.txt"
+    write_complex(path, frequency, {"vdm": differential, "vcm": common})
+    assert acmeas.main([str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["transimpedance_kohm"]) == pytest.approx(180, rel=1e-3)
+    assert float(figures["bandwidth_khz"]) == pytest.approx(500, rel=0.01)
+    assert float(figures["cmrr_db"]) == pytest.approx(60, abs=0.05)
+
+
+def test_ac_swapped_polarity_reads_negative():
+    frequency, differential, _ = ac_response(sign=-1)
+    assert acmeas.transimpedance(frequency, differential) < 0
+
+
+def test_ac_no_corner_in_sweep_fails():
+    frequency, differential, _ = ac_response(pole=1e9)
+    with pytest.raises(ValueError):
+        acmeas.bandwidth(frequency, differential)
+
+
+def test_ac_garbled_file_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency vdm vdm vcm vcm\n1.0 2.0 oops 3.0 4.0\n")
+    assert acmeas.main([str(path)]) == 1
+
+
+# Tian probe
+
+def test_loopgain_two_pole_known_answer():
+    frequency = np.logspace(0, 9, 451)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 2e6))
+    crossing, margin = loopgain.phase_margin(frequency, gain)
+    assert crossing == pytest.approx(910.2e3, rel=0.01)
+    assert margin == pytest.approx(65.6, abs=0.3)
+
+
+def test_loopgain_positive_feedback_has_no_margin():
+    frequency = np.logspace(0, 9, 451)
+    gain = -1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 2e6))
+    _, margin = loopgain.phase_margin(frequency, gain)
+    assert margin <= 0
+
+
+def test_loopgain_without_crossing_fails():
+    frequency = np.logspace(0, 9, 451)
+    with pytest.raises(ValueError):
+        loopgain.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+
+
+def test_tian_probe_in_ngspice(tmp_path):
+    """The deck's probe and the script together give the known margin."""
+    out = tmp_path / "tian.txt"
+    deck = (ROOT / "tests/cases/tian_two_pole.sp").read_text().replace("$outfile", str(out))
+    (tmp_path / "tian.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "tian.sp"], cwd=tmp_path, check=True, capture_output=True)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches/loopgain.py"), str(out)], capture_output=True, text=True, check=True
+    )
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["phase_margin_deg"]) == pytest.approx(65.6, abs=0.3)
+    assert float(figures["unity_gain_khz"]) == pytest.approx(910.2, rel=0.01)
+
+
+# noise integration
+
+def test_noise_white_known_answer():
+    frequency = np.logspace(0, 3, 61)
+    density = np.full_like(frequency, 1e-12)
+    assert noisemeas.band_rms(frequency, density, 1, 1e3) == pytest.approx(1e-12 * np.sqrt(999), rel=0.01)
+
+
+def test_noise_flicker_known_answer():
+    frequency = np.logspace(-1, 4, 101)
+    density = np.sqrt(1e-18 / frequency)
+    assert noisemeas.band_rms(frequency, density, 1, 1e3) == pytest.approx(np.sqrt(1e-18 * np.log(1e3)), rel=1e-3)
+
+
+def test_noise_band_not_covered_fails():
+    frequency = np.logspace(1, 3, 41)
+    with pytest.raises(ValueError):
+        noisemeas.band_rms(frequency, np.ones_like(frequency), 1, 1e3)
+
+
+def test_noise_script_missing_vector_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    write_table(path, {"frequency": np.logspace(0, 3, 31), "onoise_spectrum": np.ones(31)})
+    assert noisemeas.main([str(path)]) == 1
+
+
+# settling
+
+def test_settle_known_answer():
+    time = np.linspace(0, 60e-6, 6001)
+    level = 0.75 + 0.45 * np.exp(-time / 4e-6)
+    expected = 4e-6 * np.log(0.45 / 0.03)
+    assert settle.settle_time(time, level, 0.75, 0.03, 5e-6) == pytest.approx(expected, abs=2e-8)
+
+
+def test_settle_never_fails():
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(ValueError):
+        settle.settle_time(time, np.full_like(time, 1.0), 0.75, 0.03, 5e-6)
+
+
+# common-mode runs: the worst of two starts, in both orders
+
+def test_cm_worst_in_both_orders():
+    high = (0.762, 0.61e-6)
+    low = (0.741, 0.58e-6)
+    for runs in ([high, low], [low, high]):
+        error, share = cmmeas.worst(runs, 0.75)
+        assert error == pytest.approx(0.012)
+        assert share == pytest.approx(0.58e-6)
+
+
+def test_cm_script_known_answer(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 601)
+    paths = []
+    for name, common, share in (("high", 0.745, 0.6e-6), ("low", 0.770, 0.5e-6)):
+        path = tmp_path / f"{name}.txt"
+        write_table(path, {"time": time, "v(outp)": np.full_like(time, common + 0.01),
+                           "v(outn)": np.full_like(time, common - 0.01),
+                           "share1": np.full_like(time, share), "share2": np.full_like(time, share + 1e-7)})
+        paths.append(str(path))
+    assert cmmeas.main(paths) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vcm_error_mv"]) == pytest.approx(20, abs=0.01)
+    assert float(figures["share_min_ua"]) == pytest.approx(0.5, abs=1e-3)
+
+
+# reader
+
+def test_wrdata_garbled_and_empty(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 1\n1e-6\n")
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(empty)
+    with pytest.raises(wrdata.WrdataError):
+        wrdata.read(tmp_path / "absent.txt")

@@ -1,0 +1,199 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -800 -1200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -800 -1180 0 0 {name=p2 lab=vss}
+C {ipin.sym} -800 -1160 0 0 {name=p3 lab=vbn}
+C {opin.sym} -800 -1140 0 0 {name=p4 lab=vcn}
+C {opin.sym} -800 -1120 0 0 {name=p5 lab=vcp}
+C {opin.sym} -800 -1100 0 0 {name=p6 lab=vbcg}
+C {opin.sym} -800 -1080 0 0 {name=p7 lab=vgsen}
+C {opin.sym} -800 -1060 0 0 {name=p8 lab=vbdac}
+C {opin.sym} -800 -1040 0 0 {name=p9 lab=vbsf}
+C {opin.sym} -800 -1020 0 0 {name=p10 lab=vbea}
+T {start-up feed} -60 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPREF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pref}
+C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=pref}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
+T {local reference, accuracy not needed} 60 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MPREFN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=pref}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
+T {core unit without cascode, so vcn can rise from zero} 60 20 0 0 0.2 0.2 {}
+T {vcn} 360 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MVCNP l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=pref}
+C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=vcn_high}
+C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
+T {0.7 of a unit current, forces MVCNB to the edge of saturation} 460 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RVCNH w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
+C {lab_pin.sym} 400 -330 0 0 {name=l13 lab=vcn_high}
+C {lab_pin.sym} 400 -270 0 0 {name=l14 lab=vcn}
+T {85k, sets the tail cascode margin} 440 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MVCN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vcn}
+C {lab_pin.sym} 380 0 0 0 {name=l16 lab=vcn}
+C {lab_pin.sym} 420 30 0 1 {name=l17 lab=vcn_low}
+C {lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
+T {core cascode unit, diode} 460 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RVCN w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=12 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l19 lab=vcn_low}
+C {lab_pin.sym} 400 330 0 0 {name=l20 lab=vcn_edge}
+T {138k, mirror bottom margin above the edge} 440 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MVCNB l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l21 lab=vcn_edge}
+C {lab_pin.sym} 380 600 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 420 630 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l24 lab=vss}
+T {core mirror unit, runs at its triode edge} 460 620 0 0 0.2 0.2 {}
+T {vcp} 760 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=RVBP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=24 m=1}
+C {lab_pin.sym} 800 -930 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 800 -870 0 0 {name=l26 lab=vbp_source}
+T {core degeneration unit} 840 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MVBP l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 1 {name=l27 lab=vbp_source}
+C {lab_pin.sym} 780 -600 0 0 {name=l28 lab=vbp_replica}
+C {lab_pin.sym} 820 -570 0 1 {name=l29 lab=vbp_replica}
+C {lab_pin.sym} 820 -600 0 1 {name=l30 lab=vdd}
+T {core PMOS unit, diode, copies vbp} 860 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVCP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 800 -330 0 0 {name=l31 lab=vbp_replica}
+C {lab_pin.sym} 800 -270 0 0 {name=l32 lab=vcp}
+T {213k, 0.13 V below vbp gives the PMOS units their drain margin} 840 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MVCPC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=vcp}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=vcn}
+C {lab_pin.sym} 820 30 0 1 {name=l35 lab=vcp_mid}
+C {lab_pin.sym} 820 0 0 1 {name=l36 lab=vss}
+T {core cascode unit} 860 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MVCPB l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l37 lab=vcp_mid}
+C {lab_pin.sym} 780 300 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} 820 330 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 820 300 0 1 {name=l40 lab=vss}
+T {core mirror unit, 0.625 uA} 860 320 0 0 0.2 0.2 {}
+T {vgsen, tail replica} 1160 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MGSP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=vbea}
+C {lab_pin.sym} 1220 -570 0 1 {name=l43 lab=vgsen}
+C {lab_pin.sym} 1220 -600 0 1 {name=l44 lab=vdd}
+T {vbea device, 0.625 uA} 1260 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MGS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l45 lab=vgsen}
+C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=vgsen}
+C {lab_pin.sym} 1220 -270 0 1 {name=l47 lab=tail_replica}
+C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=vss}
+T {sensor length and current density, 1/16 of a half} 1260 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MFOLLOW[3:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1580 -300 0 0 {name=l50 lab=vcn_high}
+C {lab_pin.sym} 1620 -270 0 1 {name=l51 lab=tail_replica}
+C {lab_pin.sym} 1620 -300 0 1 {name=l52 lab=vss}
+T {4 cascode units at 1/4 density hold the tail replica below vcn_high} 1660 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTAILRC[2:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=tail_replica}
+C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=vcn}
+C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=tail_replica_mid}
+C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=vss}
+T {core cascode unit} 1260 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MTAILR[2:0] l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l57 lab=tail_replica_mid}
+C {lab_pin.sym} 1180 300 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 1220 330 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1220 300 0 1 {name=l60 lab=vss}
+T {3 core units sink the two replicas and the follower} 1260 320 0 0 0.2 0.2 {}
+T {vbcg, booster load bias} 1960 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=MBCGD[1:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -930 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1980 -900 0 0 {name=l62 lab=vbcg}
+C {lab_pin.sym} 2020 -870 0 1 {name=l63 lab=vbcg}
+C {lab_pin.sym} 2020 -900 0 1 {name=l64 lab=vdd}
+T {two booster-load units, diode, 0.3125 uA each} 2060 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MBCGC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -630 0 1 {name=l65 lab=vbcg}
+C {lab_pin.sym} 1980 -600 0 0 {name=l66 lab=vcn}
+C {lab_pin.sym} 2020 -570 0 1 {name=l67 lab=vbcg_mid}
+C {lab_pin.sym} 2020 -600 0 1 {name=l68 lab=vss}
+T {core cascode unit} 2060 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MBCGN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 1 {name=l69 lab=vbcg_mid}
+C {lab_pin.sym} 1980 -300 0 0 {name=l70 lab=vbn}
+C {lab_pin.sym} 2020 -270 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2020 -300 0 1 {name=l72 lab=vss}
+T {core mirror unit, 0.625 uA} 2060 -280 0 0 0.2 0.2 {}
+T {consumer references} 2360 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MVBEA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 2380 -600 0 0 {name=l76 lab=vbea}
+C {lab_pin.sym} 2420 -570 0 1 {name=l77 lab=vbea}
+C {lab_pin.sym} 2420 -600 0 1 {name=l78 lab=vdd}
+T {fixed CMFB reference device} 2460 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MVBEAC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l79 lab=vbea}
+C {lab_pin.sym} 2380 0 0 0 {name=l80 lab=vcn}
+C {lab_pin.sym} 2420 30 0 1 {name=l81 lab=vbea_mid}
+C {lab_pin.sym} 2420 0 0 1 {name=l82 lab=vss}
+T {core cascode unit} 2460 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MVBEAN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l83 lab=vbea_mid}
+C {lab_pin.sym} 2380 300 0 0 {name=l84 lab=vbn}
+C {lab_pin.sym} 2420 330 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 2420 300 0 1 {name=l86 lab=vss}
+T {core mirror unit, 0.625 uA} 2460 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MVBSFP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 2780 -600 0 0 {name=l88 lab=vbea}
+C {lab_pin.sym} 2820 -570 0 1 {name=l89 lab=vbsf}
+C {lab_pin.sym} 2820 -600 0 1 {name=l90 lab=vdd}
+T {vbea device, 0.625 uA} 2860 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MVBSF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l91 lab=vbsf}
+C {lab_pin.sym} 2780 0 0 0 {name=l92 lab=vbsf}
+C {lab_pin.sym} 2820 30 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l94 lab=vss}
+T {fixed follower-sink reference device} 2860 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MVBDAC[77:0] l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -630 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 3180 -600 0 0 {name=l96 lab=vbdac}
+C {lab_pin.sym} 3220 -570 0 1 {name=l97 lab=vbdac}
+C {lab_pin.sym} 3220 -600 0 1 {name=l98 lab=vdd}
+T {fixed DAC reference, 78 units give 8.01 nA a unit} 3260 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MVBDACC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 1 {name=l99 lab=vbdac}
+C {lab_pin.sym} 3180 0 0 0 {name=l100 lab=vcn}
+C {lab_pin.sym} 3220 30 0 1 {name=l101 lab=vbdac_mid}
+C {lab_pin.sym} 3220 0 0 1 {name=l102 lab=vss}
+T {core cascode unit} 3260 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MVBDACN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 1 {name=l103 lab=vbdac_mid}
+C {lab_pin.sym} 3180 300 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 3220 330 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 3220 300 0 1 {name=l106 lab=vss}
+T {core mirror unit, 0.625 uA} 3260 320 0 0 0.2 0.2 {}
+T {wire loads} -60 740 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CVGSEN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l107 lab=vgsen}
+C {lab_pin.sym} 0 930 0 0 {name=l108 lab=vss}
+T {vgsen run to the sensor} 40 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CVBEA model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l109 lab=vbea}
+C {lab_pin.sym} 400 930 0 0 {name=l110 lab=vss}
+T {vbea run} 440 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CVBSF model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l111 lab=vbsf}
+C {lab_pin.sym} 800 930 0 0 {name=l112 lab=vss}
+T {vbsf run} 840 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CVBDAC model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l113 lab=vbdac}
+C {lab_pin.sym} 1200 930 0 0 {name=l114 lab=vss}
+T {vbdac run to both DACs} 1240 880 0 0 0.2 0.2 {}

@@ -1,0 +1,4 @@
+# kit library paths, then plain subcircuit netlists for the build
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice

@@ -1,0 +1,46 @@
+# cromag cells and their bias interfaces
+
+The channel is built from six analog leaf cells, netlisted from xschem into
+build/netlist/, and the hand-written top cells/cromag.spice. The search logic
+runs beside them in the benches.
+
+## Ports
+
+| cell | ports, in subcircuit order |
+|---|---|
+| cromag_core | vdd vss ibias vbn vcn vcp vbcg tail d1 d2 outp outn |
+| cromag_bias | vdd vss vbn vcn vcp vbcg vgsen vbdac vbsf vbea |
+| cromag_load | vdd vss vcn outp outn vcmfb |
+| cromag_cmfb | vdd vss outp outn vcm vbsf vbea vcmfb |
+| cromag_caldac | vdd vss vbdac code6 code5 code4 code3 code2 code1 code0 iout |
+| cromag_comp | vdd vss clk inp inn cmp |
+| cromag (top) | vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp code_p6..code_p0 code_n6..code_n0 |
+| magfet (bench model) | d1 d2 gate src fin vss |
+
+Polarity: the buffer on d1 drives outn and the buffer on d2 drives outp, so
+Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). The Icalp DAC sources into outp
+and the Icaln DAC into outn. The comparator has inp on outp and inn on outn,
+and cmp is 1 when outp was above outn at the last rising clock edge.
+
+## Bias conventions
+
+Every bias current is a multiple of the reference unit, 0.625 uA, which is
+ibias (2.5 uA) divided over the four units of the core's NMOS reference diode
+(gate vbn, cascode gate vcn). A cell that takes a bias voltage from
+cromag_bias mirrors it with the device geometry below and scales the current
+by width or by parallel units.
+
+| net | made by | reference device in cromag_bias | current |
+|---|---|---|---|
+| vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn | 2.5 uA (ibias) |
+| vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks, 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | |
+| vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode | |
+| vbcg | cromag_bias | buffer replica: d target plus the buffer's gate-source voltage | |
+| vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
+| vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
+| vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
+| vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
+
+The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
+they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14), so the
+sensor replica in cromag_bias uses the same length and current density.
