@@ -9,9 +9,9 @@ BENCH ?= channel
 CORNER ?= tt
 CONFIG := signoff/cromag.toml
 
-.PHONY: all deps netlist rtl sim signoff test crossings clean
+.PHONY: all deps netlist rtl nodeset sim signoff test crossings clean
 
-all: deps netlist rtl
+all: deps netlist rtl nodeset
 
 # Python packages the scripts and the model import
 deps: build/.deps
@@ -43,6 +43,29 @@ build/rtl/%.vvp: tb/%.sv $(RTL)
 # d_cosim model for benches/search_cosim.inc, with the path that Icarus opens
 build/rtl/cromag_search_cosim.inc: build/rtl/cromag_search_cosim.vvp
 	printf '.model cromag_search_logic d_cosim simulation="ivlng" sim_args=["%s"]\n' $(CURDIR)/$< > $@
+
+# Newton's first guess for every bench: the node voltages at the end of a
+# power-up transient at tt, written as .nodeset lines. The comparator's latch
+# is left out: a guess half-way between its two states stalls Newton.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+nodeset: build/nodeset.inc
+build/nodeset.inc: benches/powerup.sp benches/channel.inc benches/environment.inc benches/static.inc \
+  cells/cromag.spice cells/magfet.spice $(NETLISTS)
+	@mkdir -p build/nodeset
+	: > $@
+	printf '%s\n' '* power-up at tt' \
+	  '.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerRES.lib res_typ' \
+	  '.lib $(MODELS)/cornerCAP.lib cap_typ' '.temp 27' '.param vdd=1.2' \
+	  $(NETLISTS:%='.include $(CURDIR)/%') > build/nodeset/run.sp
+	cat benches/powerup.sp >> build/nodeset/run.sp
+	printf '%s\n' 'set ng_nomodcheck' 'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/psp103_nqs.osdi' \
+	  'osdi $(OSDI)/r3_cmc.osdi' 'osdi $(OSDI)/mosvar.osdi' \
+	  "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > build/nodeset/.spiceinit
+	cd build/nodeset && ngspice -b run.sp > run.log 2>&1
+	test $$(grep -c '^\.ic ' build/nodeset/nodeset.ic) -gt 100
+	sed -e 's/^\.ic /.nodeset /' -e '/xcomp\./d' -e '/v(cmp)/d' build/nodeset/nodeset.ic > $@.tmp
+	mv $@.tmp $@
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -2,7 +2,6 @@
 .include benches/channel.inc
 .include benches/static.inc
 
-vdd vdd 0 {vdd}
 
 * Iin into the sensor's field input; a common-mode input pulls both drains alike
 .param dm_ac=1 cm_ac=0

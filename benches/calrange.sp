@@ -2,41 +2,36 @@
 .include benches/channel.inc
 .include benches/static.inc
 
-vdd vdd 0 {vdd}
 .param iin_dc=0
 iin 0 fin dc {iin_dc}
 
 .control
 set num_threads=1
 
-* DC transimpedance from two input points
+* op1, op2: DC transimpedance from two input points
 alterparam iin_dc=-0.5u
 reset
 op
-let low = v(outp) - v(outn)
 alterparam iin_dc=0.5u
 reset
 op
-let high = v(outp) - v(outn)
-let rt = (high - low) / 1u
 
-* each DAC at full code against zero codes
+* op3 to op5: zero codes, then each DAC at full code
 alterparam iin_dc=0
 reset
 op
-let zero = v(outp) - v(outn)
 alterparam code_p_full=1
 reset
 op
-let with_p = v(outp) - v(outn)
 alterparam code_p_full=0
 alterparam code_n_full=1
 reset
 op
-let with_n = v(outp) - v(outn)
 
-let pos_ua = 1e6 * (with_p - zero) / rt
-let neg_ua = 1e6 * (zero - with_n) / rt
+let rt = (op2.v(outp) - op2.v(outn) - op1.v(outp) + op1.v(outn)) / 1u
+let zero = op3.v(outp) - op3.v(outn)
+let pos_ua = 1e6 * (op4.v(outp) - op4.v(outn) - zero) / rt
+let neg_ua = 1e6 * (zero - op5.v(outp) + op5.v(outn)) / rt
 let rt_kohm = rt / 1e3
 echo "pos_ua = $&pos_ua"
 echo "neg_ua = $&neg_ua"

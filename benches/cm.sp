@@ -2,7 +2,6 @@
 .include benches/channel.inc
 .include benches/static.inc
 
-vdd vdd 0 {vdd}
 iin 0 fin dc 0
 
 * the start clamps only the outputs; every other node starts from its operating point

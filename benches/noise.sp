@@ -2,7 +2,6 @@
 .include benches/channel.inc
 .include benches/static.inc
 
-vdd vdd 0 {vdd}
 iin 0 fin dc 0 ac 1
 
 .control

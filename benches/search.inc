@@ -2,7 +2,7 @@
 * Edges: rising clock at 5 us + n 10 us, falling at n 10 us. The logic sees a
 * start at the first falling edge with start high.
 .include benches/search_cosim.inc
-.param reset_release=12u start_rise=22u
+.param reset_release=32u start_rise=42u
 
 vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_source clk 1k

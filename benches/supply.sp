@@ -1,17 +1,18 @@
-* cromag supply: idle supply current with the sensor, comparator clocked at 100 kHz
+* cromag supply: idle supply current with the sensor and the ibias pin current,
+* comparator clocked at 100 kHz, after power-up
 .include benches/channel.inc
 .include benches/static.inc
-.param clock_running=1
+.param clock_running=1 supply_ramp=1
 
-vdd vdd 0 {vdd}
 iin 0 fin dc 0
 
 .control
 set num_threads=1
-save i(vdd)
-tran 20n 60u
-meas tran idd avg i(vdd) from=20u to=60u
-let idd_ua = -1e6 * idd
+save i(vdd) i(vibias_meter)
+tran 20n 80u uic
+meas tran idd avg i(vdd) from=40u to=80u
+meas tran iref avg i(vibias_meter) from=40u to=80u
+let idd_ua = 1e6 * (iref - idd)
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -119,13 +119,6 @@ module tb_cromag_search;
     #1000 rst_n = 1'b1;
   endtask
 
-  task automatic pulse_start();
-    after_rise();
-    start = 1'b1;
-    after_rise();
-    start = 1'b0;
-  endtask
-
   // one search with start held for one clock, done checked against the edge count
   task automatic search(input string name, input real offset);
     logic [6:0] p, n;
