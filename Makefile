@@ -76,5 +76,18 @@ signoff: all
 test: all
 	python3 -m pytest -q tests
 
+# Corner crossings, outside CI. Each line of build/crossings/summary.txt is one
+# bench at one crossing; a run that fails is kept in the summary too.
+CROSSINGS := ss_hot ff_cold ff_hot_low sf fs ss_res_bcs ff_res_wcs
+crossings: all
+	@mkdir -p build/crossings
+	: > build/crossings/summary.txt
+	for corner in $(CROSSINGS); do for bench in cm calrange startup opmargin; do \
+	  signoff sim crossings/cromag_crossings.toml $$bench --corner $$corner 2>&1 \
+	    | grep -E "^$$bench " >> build/crossings/summary.txt \
+	    || echo "$$bench $$corner: no result" >> build/crossings/summary.txt; \
+	done; done
+	cat build/crossings/summary.txt
+
 clean:
 	rm -rf build

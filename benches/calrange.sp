@@ -1,37 +1,45 @@
 * cromag calrange: input-referred correction of each DAC at full code
+* One power-up transient holds each state for 20 us: Iin at -0.5 uA and
+* +0.5 uA for the DC transimpedance, then zero codes and each DAC at full code.
 .include benches/channel.inc
-.include benches/static.inc
+.param supply_ramp=1
 
-.param iin_dc=0
-iin 0 fin dc {iin_dc}
+* clock held low, codes through their 1 kOhm source resistance
+vclk clk_source 0 0
+rclk clk_source clk 1k
+vcodep code_p_level 0 pwl(0 0 100u 0 100.05u {vdd} 120u {vdd} 120.05u 0)
+vcoden code_n_level 0 pwl(0 0 120u 0 120.05u {vdd})
+rcodep6 code_p_level code_p6 1k
+rcodep5 code_p_level code_p5 1k
+rcodep4 code_p_level code_p4 1k
+rcodep3 code_p_level code_p3 1k
+rcodep2 code_p_level code_p2 1k
+rcodep1 code_p_level code_p1 1k
+rcodep0 code_p_level code_p0 1k
+rcoden6 code_n_level code_n6 1k
+rcoden5 code_n_level code_n5 1k
+rcoden4 code_n_level code_n4 1k
+rcoden3 code_n_level code_n3 1k
+rcoden2 code_n_level code_n2 1k
+rcoden1 code_n_level code_n1 1k
+rcoden0 code_n_level code_n0 1k
+
+iin 0 fin pwl(0 0 40u 0 40.05u -0.5u 60u -0.5u 60.05u 0.5u 80u 0.5u 80.05u 0)
 
 .control
 set num_threads=1
+save v(outp) v(outn)
+tran 100n 140u 0 250n uic
+let vdiff = v(outp) - v(outn)
+meas tran low avg vdiff from=55u to=60u
+meas tran high avg vdiff from=75u to=80u
+meas tran zero avg vdiff from=95u to=100u
+meas tran with_p avg vdiff from=115u to=120u
+meas tran with_n avg vdiff from=135u to=140u
 
-* op1, op2: DC transimpedance from two input points
-alterparam iin_dc=-0.5u
-reset
-op
-alterparam iin_dc=0.5u
-reset
-op
-
-* op3 to op5: zero codes, then each DAC at full code
-alterparam iin_dc=0
-reset
-op
-alterparam code_p_full=1
-reset
-op
-alterparam code_p_full=0
-alterparam code_n_full=1
-reset
-op
-
-let rt = (op2.v(outp) - op2.v(outn) - op1.v(outp) + op1.v(outn)) / 1u
-let zero = op3.v(outp) - op3.v(outn)
-let pos_ua = 1e6 * (op4.v(outp) - op4.v(outn) - zero) / rt
-let neg_ua = 1e6 * (zero - op5.v(outp) + op5.v(outn)) / rt
+let rt = (high - low) / 1u
+let pos_ua = 1e6 * (with_p - zero) / rt
+let neg_ua = 1e6 * (zero - with_n) / rt
 let rt_kohm = rt / 1e3
 echo "pos_ua = $&pos_ua"
 echo "neg_ua = $&neg_ua"

@@ -11,7 +11,7 @@ iin 0 fin pwl(0 0 150u 0 150.05u 0.5u 180u 0.5u 180.05u -0.5u)
 set num_threads=1
 save v(outp) v(outn) v(done) v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
-tran 20n 210u uic
+tran 100n 210u 0 250n uic
 let vdiff = v(outp) - v(outn)
 
 * read each step between a falling and the next rising clock edge

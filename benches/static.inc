@@ -2,7 +2,7 @@
 * clock_running gives the 100 kHz comparator clock; otherwise it is held low
 .param code_p_full=0 code_n_full=0 clock_running=0
 
-vclk clk_source 0 pulse(0 {vdd*clock_running} 5u 5n 5n 4.995u 10u)
+vclk clk_source 0 pulse(0 {vdd*clock_running} 5u 20n 20n 4.98u 10u)
 rclk clk_source clk 1k
 
 vcodep code_p_level 0 {vdd*code_p_full}

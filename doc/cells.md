@@ -35,11 +35,17 @@ by width or by parallel units.
 | vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn | 2.5 uA (ibias) |
 | vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks, 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | |
 | vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode | |
-| vbcg | cromag_bias | buffer replica: d target plus the buffer's gate-source voltage | |
+| vbcg | cromag_bias | booster load bias: two diode-connected sg13_lv_pmos w=1u l=4u in parallel, sources at vdd | 0.625 uA, so 0.3125 uA a booster |
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
 | vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
 | vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
+
+The buffers are regulated cascodes. A booster NMOS on each side senses its
+drain (gate on d1 or d2, source on tail) and drives the buffer's gate from a
+0.3125 uA PMOS load gated by vbcg. Its gate-source voltage sets the sensor's
+drain-source voltage, and its current returns into the tail, which has 33
+units (20.625 uA) so that each sensor half still carries 10 uA.
 
 The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
 they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14), so the

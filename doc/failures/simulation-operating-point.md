@@ -1,7 +1,9 @@
 # Channel operating point at ss_cold
 
-With every block on transistors, ngspice could not find the operating point at ss_cold: plain Newton, both gmin steppings, source stepping and the transient fallback all ran off to nan, for the nominal run and for most mismatch samples. A 10 us power-up transient of the same netlist settles normally (the startup bench gives 13 us), so the circuit has one working state and the trouble is the DC solution alone. Holding vcmfb at its settled value made Newton converge at once, which puts the difficulty in the closed common-mode loop. Replacing every rppd by a plain resistor did not help, so the resistors' thermal nodes are not the cause, and ngspice's optran (with and without a supply ramp), KLU and nodesets on the main nets each helped only some samples.
+With every block on transistors, ngspice could not find the operating point at ss_cold: plain Newton, both gmin steppings, source stepping and the transient fallback ran off to nan for the nominal run and for most mismatch samples. A power-up transient of the same netlist settles normally (the startup bench gives 13 us), so the circuit has one working state and only the DC solution was in trouble. Holding vcmfb at its settled value made Newton converge, which points at the closed common-mode loop. Replacing every rppd by a plain resistor did not help, and ngspice's optran (with and without a supply ramp), KLU and nodesets on a few main nets each helped only some samples. The root cause inside the loop is not known.
 
-We now run every bench with rshunt = 1 GOhm from each node to ground. It converged every case tried (the nominal run and five mismatch seeds at ss_cold), moves the outputs by about 1 mV, and adds 0.5 to 0.75 nA of leakage at each node, equal on both sides, which is negligible against the 0.625 uA shares and the 30 nA offset limit. The root cause inside the loop is still not known.
+We tried rshunt = 1 GOhm first. It converged every case, but it also loads every device's internal nodes, and the DAC units' gates then drew a third of the vbdac reference current, so calrange read 1.67 uA at ff_hot where the DAC gives 1.10 uA. It was dropped.
 
-The bench's ideal 2.5 uA reference could also force the ibias pin far above vdd while the cascoded reference diode was still off. The reference is now a PMOS mirror on its own supply whose seed scales with that supply, as a real bias block would behave.
+The fix has three parts. The build runs a power-up transient at tt and writes its final node voltages as .nodeset lines (make nodeset), which every bench includes, with copynodesets so that the devices' internal nodes start there too. The comparator's latch is left out of that nodeset, because a guess half-way between its two states stalled Newton. The transient benches (startup, supply, channel, offset) power the channel up from zero with uic and need no DC solution at all. With these, the nominal operating point converges at tt, ss_cold and ff_hot; some mismatch samples of the operating-point benches still fail at ss_cold, which affects only the cmrr row. Gear integration is used for every transient, because 2 of 10 offset samples at tt stopped with a time step too small on d1 under the default trapezoidal rule.
+
+The bench's ideal 2.5 uA reference could also push the ibias pin far above vdd while the cascoded reference diode was still off. The reference is now a PMOS mirror on its own supply whose seed scales with that supply, as a real bias block would behave.
