@@ -30,7 +30,33 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn
+yet), from the CI run of `bash .ci/run` on a clean clone of commit d57fb13 on
+2026-12-20. Rows marked pending are in signoff/pending with their reason.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| channel step Vdiff/Iin after the search (function) | at least 140 kOhm | 198.2 | 217.1 | 178.2 | met |
+| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.2 | no operating point | 178.4 | pending |
+| bandwidth (ac) | at least 200 kHz | 639.8 | no operating point | 753.3 | pending |
+| offset after the search, worst of 10 samples | at most 30 nA | 8.2 | 8.2 (7 of 10 ran) | 8.2 (9 of 10 ran) | pending |
+| offset before trim, reported | none | 100 (one ramp step is 100 nA) | 100 | 100 | stretch |
+| output offset at zero codes, worst sample | none | 24.0 mV | 29.1 mV | 19.2 mV | stretch |
+| calibration range, each DAC | at least 0.9 uA | 1.045 | 1.024 | 1.102 | met |
+| output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.78 | 4.02 | 2.77 | met |
+| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.04 | no operating point | 0.99 | pending |
+| CM loop phase margin | at least 55 deg | 67.0 | no operating point | 66.8 | pending |
+| supply current with sensor and ibias | at most 70 uA | 46.7 | | | met |
+| start-up after a 10 us ramp | at most 50 us | 11.7 | 12.8 | 11.5 | met |
+| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 (own row) | at least 0.1 uA | 0.438 | 0.467 | 0.441 | met |
+| smaller buffer share over mismatch (own row) | at least 0.1 uA | 0.445 | 0.464 | 0.458 | pending |
+| common-mode rejection at 1 kHz over mismatch | at least 60 dB | 42.0 | | | stretch, missed |
+| search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
+| model agreement, drift, flow and slack, core area | | | | | not built |
+
+The ss_cold gaps are ngspice failing to find the channel's operating point
+there (doc/failures/simulation-operating-point.md). The channel itself powers
+up and works at ss_cold, as the channel, calrange and startup rows show.
 
 ## Set-up and use
 
@@ -45,7 +71,13 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-CPU_TIMES
+CPU time of each bench's nominal run at tt, one ngspice thread, taken from its
+run folder's file times in the same CI run: ac 22 s, calrange 12 s, channel
+146 s, cm 89 s for each bias_scale, cmloop 28 s, noise 12 s, startup 58 s,
+supply 65 s, offset 419 s for each sample. The mismatch benches repeat their
+run for every sample (10 at each of three corners for offset, 10 for ac).
+The whole CI run took about 40 minutes on 8 cores, most of it the offset
+bench's 33 runs; the exact figure is in the run's log.
 
 | command | does |
 |---|---|
