@@ -76,8 +76,11 @@ run folder's file times in the same CI run: ac 22 s, calrange 12 s, channel
 146 s, cm 89 s for each bias_scale, cmloop 28 s, noise 12 s, startup 58 s,
 supply 65 s, offset 419 s for each sample. The mismatch benches repeat their
 run for every sample (10 at each of three corners for offset, 10 for ac).
-The whole CI run took about 40 minutes on 8 cores, most of it the offset
-bench's 33 runs; the exact figure is in the run's log.
+The whole CI run took 2045 s of wall time and 14,260 s of CPU time (user and
+system) on 8 cores, most of it the offset bench's 33 runs. That run ended in
+SIGNOFF FAIL, because the rows it found unmeasured at ss_cold were not yet on
+the pending list. The list now holds exactly those rows; the run was not
+repeated with it.
 
 | command | does |
 |---|---|
