@@ -48,5 +48,6 @@ drain-source voltage, and its current returns into the tail, which has 33
 units (20.625 uA) so that each sensor half still carries 10 uA.
 
 The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
-they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14), so the
+they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14, from a
+scratch DC sweep of one half, schematic), so the
 sensor replica in cromag_bias uses the same length and current density.

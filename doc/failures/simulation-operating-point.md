@@ -4,6 +4,6 @@ With every block on transistors, ngspice could not find the operating point at s
 
 We tried rshunt = 1 GOhm first. It converged every case, but it also loads every device's internal nodes, and the DAC units' gates then drew a third of the vbdac reference current, so calrange read 1.67 uA at ff_hot where the DAC gives 1.10 uA. It was dropped.
 
-The fix has three parts. The build runs a power-up transient at tt and writes its final node voltages as .nodeset lines (make nodeset), which every bench includes, with copynodesets so that the devices' internal nodes start there too. The comparator's latch is left out of that nodeset, because a guess half-way between its two states stalled Newton. The transient benches (startup, supply, channel, offset) power the channel up from zero with uic and need no DC solution at all. With these, the nominal operating point converges at tt, ss_cold and ff_hot; some mismatch samples of the operating-point benches still fail at ss_cold, which affects only the cmrr row. Gear integration is used for every transient, because 2 of 10 offset samples at tt stopped with a time step too small on d1 under the default trapezoidal rule.
+The fix has three parts. The build runs a power-up transient at tt and writes its final node voltages as .nodeset lines (make nodeset), which every bench includes, with copynodesets so that the devices' internal nodes start there too. The comparator's latch is left out of that nodeset, because a guess half-way between its two states stalled Newton. The transient benches (startup, supply, channel, offset) power the channel up from zero with uic and need no DC solution at all. This is not yet enough. In the CI run of commit d57fb13 the ac, noise and cmloop benches still found no operating point at ss_cold, so transimpedance, bandwidth, noise and cm_phase_margin have no ss_cold figure and stand in signoff/pending. The cmloop bench splits vcmfb, so the nodeset does not cover it. Gear integration and 20 ns clock edges are used for every transient, because offset samples stopped with a time step too small on d1 under the default trapezoidal rule and 5 ns edges. Even so, 4 of the 30 offset runs in that CI run (ss_cold samples 6, 7 and 10, ff_hot sample 3) stopped in the same way, so offset_trimmed and share_mismatch are pending too. A next attempt should find the ill-conditioned part of the common-mode loop rather than steer Newton around it.
 
 The bench's ideal 2.5 uA reference could also push the ibias pin far above vdd while the cascoded reference diode was still off. The reference is now a PMOS mirror on its own supply whose seed scales with that supply, as a real bias block would behave.
