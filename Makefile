@@ -76,18 +76,29 @@ signoff: all
 test: all
 	python3 -m pytest -q tests
 
-# Corner crossings, outside CI. Each line of build/crossings/summary.txt is one
-# bench at one crossing; a run that fails is kept in the summary too.
+# Corner crossings, outside CI, one bench a job (make -j4 crossings). Each line
+# of build/crossings/summary.txt is one bench at one crossing; a run that fails
+# is kept in the summary too.
 CROSSINGS := ss_hot ff_cold ff_hot_low sf fs ss_res_bcs ff_res_wcs
-crossings: all
-	@mkdir -p build/crossings
-	: > build/crossings/summary.txt
-	for corner in $(CROSSINGS); do for bench in cm calrange startup opmargin; do \
-	  signoff sim crossings/cromag_crossings.toml $$bench --corner $$corner 2>&1 \
-	    | grep -E "^$$bench " >> build/crossings/summary.txt \
-	    || echo "$$bench $$corner: no result" >> build/crossings/summary.txt; \
-	done; done
+CROSSING_BENCHES := cm calrange startup opmargin
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	cat $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+
+# cm runs at each sensor bias; each run's folder is kept beside its log
+CROSSING_AT_cm := --at bias_scale=0.8,1.0,1.2
+build/crossings/%.txt: all
+	@mkdir -p $(@D)
+	: > $@.tmp
+	for corner in $(CROSSINGS); do \
+	  signoff sim -j 1 crossings/cromag_crossings.toml $* --corner $$corner $(CROSSING_AT_$*) \
+	    > build/crossings/$*.$$corner.log 2>&1; \
+	  rm -rf build/crossings/$*.$$corner; \
+	  cp -r build/signoff/cromag_crossings.sim.$*/spec build/crossings/$*.$$corner; \
+	  grep -E "^$* " build/crossings/$*.$$corner.log >> $@.tmp \
+	    || echo "$* $$corner: no result" >> $@.tmp; \
+	done
+	mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input current at which the comparator flips during a slow input ramp."""
+"""Comparator flip current found by the successive approximation of benches/flip.inc."""
 
 import argparse
 import sys
@@ -8,72 +8,143 @@ import numpy as np
 
 import wrdata
 
-
-def rising_edges(time, clock, threshold):
-    above = clock > threshold
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    # linear interpolation of each crossing
-    t0, t1 = time[edges], time[edges + 1]
-    v0, v1 = clock[edges], clock[edges + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+DECISIONS = 9
+PERIOD = 10e-6
+# the input moves between 0.2 us and 0.71 us after each falling edge
+BEFORE_MOVE = 0.1e-6
+AFTER_MOVE = 0.8e-6
+STEP_TOLERANCE = 0.02
 
 
-def flip_current(time, clock, cmp, iin, start, stop, threshold):
-    """Return the input current at the first 0-to-1 decision of an up-ramp.
+def flip_current(time, state, start, first):
+    """Return the flip current in A from v(flip_state) (1 V for 1 uA).
 
-    Each decision belongs to the rising clock edge that made it, and is read
-    half a period later, once the latch holds it.
+    Every decision must move the input by its own step, flip_first/2^k, so a
+    run cut short or a stuck comparator fails. A flip outside the search range
+    leaves every decision going one way and also fails.
     """
-    edges = rising_edges(time, clock, threshold)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 3:
-        raise ValueError(f"only {len(edges)} clock edges between {start} and {stop}")
-    half_period = 0.5 * float(np.median(np.diff(edges)))
-    read_at = edges + half_period
-    if read_at[-1] > time[-1]:
-        edges, read_at = edges[:-1], read_at[:-1]
+    current = state * 1e-6
+    end = start + DECISIONS * PERIOD + 1e-6
+    if time[-1] < end - 1e-9:
+        raise ValueError(f"the run ends at {time[-1] * 1e6:.2f} us, before the last decision at {end * 1e6:.2f} us")
+    if time[0] > start:
+        raise ValueError("the run starts after the search")
 
-    decisions = np.interp(read_at, time, cmp) > threshold
-    inputs = np.interp(edges, time, iin)
-    if np.any(np.diff(inputs) <= 0):
-        raise ValueError("the input does not rise through the window")
+    def at(moment):
+        return float(np.interp(moment, time, current))
 
-    if decisions[0] and not decisions[-1]:
-        raise ValueError("decisions fall from 1 to 0 on a rising input: output polarity swapped")
-    if decisions[0] or not decisions[-1]:
-        raise ValueError("no 0-to-1 flip inside the ramp window")
-    first = int(np.argmax(decisions))
-    return 0.5 * (inputs[first - 1] + inputs[first])
+    if abs(at(start + PERIOD)) > 1e-3 * first:
+        raise ValueError("the input is not zero before the first decision")
+
+    directions = []
+    for decision in range(DECISIONS):
+        edge = start + (decision + 1) * PERIOD
+        moved = at(edge + AFTER_MOVE) - at(edge + BEFORE_MOVE)
+        step = first / 2**decision
+        if abs(abs(moved) - step) > STEP_TOLERANCE * step:
+            raise ValueError(
+                f"decision {decision} moved the input by {moved * 1e9:.3f} nA, not by {step * 1e9:.3f} nA")
+        directions.append(np.sign(moved))
+
+    if all(direction == directions[0] for direction in directions):
+        raise ValueError(f"every decision went one way: the flip lies outside +-{2 * first * 1e9:.0f} nA "
+                         "or the comparator polarity is swapped")
+    return at(end)
+
+
+def codes_at(data, moment):
+    """The two codes on the DAC inputs at moment, read against half the supply."""
+    time, supply = wrdata.need(data, "time", "v(vdd)")
+    threshold = 0.5 * float(np.interp(moment, time, supply))
+    if threshold < 0.25:
+        raise ValueError(f"no supply at {moment * 1e6:.1f} us")
+    codes = []
+    for side in ("p", "n"):
+        code = 0
+        for bit in range(6, -1, -1):
+            (level,) = wrdata.need(data, f"v(code_{side}{bit})")
+            code = 2 * code + int(np.interp(moment, time, level) > threshold)
+        codes.append(code)
+    return tuple(codes)
+
+
+def searched_codes(data, moment):
+    """Codes found by the offset search, which must be done by moment."""
+    time, supply, done = wrdata.need(data, "time", "v(vdd)", "v(done)")
+    if np.interp(moment, time, done) < 0.5 * np.interp(moment, time, supply):
+        raise ValueError(f"the offset search was not done at {moment * 1e6:.1f} us")
+    return codes_at(data, moment)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file with time, clk, cmp and iin")
-    parser.add_argument(
-        "--window", nargs=3, action="append", required=True, metavar=("NAME", "START", "STOP"),
-        help="figure name (printed in nA) and the ramp's start and end in s",
-    )
-    parser.add_argument("--clock", default="v(clk)")
-    parser.add_argument("--cmp", default="v(cmp)")
-    parser.add_argument("--iin", default="iin")
+    parser.add_argument("--run", nargs=3, action="append", required=True, metavar=("NAME", "DATA", "START"),
+                        help="a wrdata file with time and v(flip_state), and the search's flip_start in s")
+    parser.add_argument("--first", type=float, default=64e-9, help="flip_first, the first step in A")
+    parser.add_argument("--search", nargs=2, metavar=("DATA", "TIME"),
+                        help="a wrdata file of the offset search, and a time in s when it is done")
+    parser.add_argument("--held", nargs="+", default=[], metavar="NAME",
+                        help="runs that must hold the searched codes from their first decision to their end")
+    parser.add_argument("--untrimmed", metavar="NAME",
+                        help="offset before trim: this run's flip plus the codes times dac_unit from --search")
+    parser.add_argument("--worst", nargs="+", metavar="NAME",
+                        help="figure name, then the runs of which it takes the largest magnitude")
     args = parser.parse_args(argv)
 
+    figures = []
     try:
-        data = wrdata.read(args.data)
-        time, clock, cmp, iin = wrdata.need(data, "time", args.clock, args.cmp, args.iin)
-        if clock.max() - clock.min() < 0.5:
-            raise ValueError("the clock does not swing")
-        threshold = 0.5 * (clock.max() + clock.min())
-        flips = []
-        for name, start, stop in args.window:
-            flips.append((name, flip_current(time, clock, cmp, iin, float(start), float(stop), threshold)))
+        flips = {}
+        tables = {}
+        for name, path, start in args.run:
+            data = wrdata.read(path)
+            time, state = wrdata.need(data, "time", "v(flip_state)")
+            flips[name] = flip_current(time, state, float(start), args.first)
+            tables[name] = (data, float(start))
+            figures += [(f"{name}_na", abs(flips[name]) * 1e9), (f"{name}_signed_na", flips[name] * 1e9)]
+
+        named = args.held + ([args.untrimmed] if args.untrimmed else []) + (args.worst or [None])[1:]
+        unknown = [name for name in named if name not in flips]
+        if unknown:
+            raise ValueError(f"no --run named {', '.join(unknown)}")
+        if (args.held or args.untrimmed) and not args.search:
+            raise ValueError("--held and --untrimmed need --search")
+
+        if args.search:
+            search = wrdata.read(args.search[0])
+            moment = float(args.search[1])
+            found = searched_codes(search, moment)
+            figures += [("code_p", found[0]), ("code_n", found[1])]
+            # codes settle for half a period before the first decision
+            for name in args.held:
+                data, start = tables[name]
+                end = start + DECISIONS * PERIOD + 1e-6
+                for when in (start + PERIOD / 2, end):
+                    codes = codes_at(data, when)
+                    if codes != found:
+                        raise ValueError(f"run {name} holds codes {codes} at {when * 1e6:.1f} us, "
+                                         f"not the searched {found}")
+
+        if args.untrimmed:
+            time, unit = wrdata.need(search, "time", "dac_unit")
+            unit = float(np.interp(moment, time, unit))
+            if not 1e-9 < unit < 100e-9:
+                raise ValueError(f"a DAC unit of {unit * 1e9:.3g} nA is not a unit current")
+            # Icalp acts as a positive input, Icaln as a negative one
+            untrimmed = flips[args.untrimmed] + (found[0] - found[1]) * unit
+            figures += [("dac_unit_na", unit * 1e9), ("untrimmed_na", abs(untrimmed) * 1e9),
+                        ("untrimmed_signed_na", untrimmed * 1e9)]
+
+        if args.worst:
+            name, *runs = args.worst
+            if not runs:
+                raise ValueError("--worst needs runs")
+            figures.append((name, max(abs(flips[run]) for run in runs) * 1e9))
     except (wrdata.WrdataError, ValueError) as error:
         print(f"flip: {error}", file=sys.stderr)
         return 1
 
-    for name, value in flips:
-        print(f"{name} = {abs(value) * 1e9:.3f}")
-        print(f"{name.removesuffix('_na')}_signed_na = {value * 1e9:.3f}")
+    for name, value in figures:
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

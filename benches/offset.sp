@@ -1,19 +1,26 @@
-* cromag offset: power-up, untrimmed flip, offset search, trimmed flip, and the smaller buffer share
+* cromag offset: output offset at zero codes, the offset search, then the trimmed flip current
 .include benches/channel.inc
 .include benches/search.inc
-.param reset_release=212u start_rise=222u supply_ramp=1
+.include benches/flip.inc
+.param supply_ramp=1 flip_start=130u
 
+* A relative tolerance of 1e-3 halves the time points of these long runs. At tt,
+* mismatch samples 1 and 8 gave the same codes and flip currents as with 1e-4.
+.options reltol=1e-3
 
-* zero input, untrimmed ramp of 10 nA/us (100 nA a decision), zero input through
-* the search (done at 310 us), then the trimmed ramp of 0.4 nA/us (4 nA a decision),
-* started at once so that the comparator never idles on a nulled input
-iin 0 fin pwl(0 0 50u 0 50.05u -0.8u 210u 0.8u 210.05u 0 310.5u 0 310.55u -40n 510.5u 40n)
+* DAC unit: 64 units on the DACs' own bias, drain at the outputs' common mode,
+* as wide as the MSB so that its own mismatch stays small
+egate_unit unit_gate 0 xdut.vbdac 0 1
+xunit_replica unit_drain unit_gate vdd vdd sg13_lv_pmos w=32u l=4u ng=64 m=1
+vunit_replica unit_drain 0 0.75
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(cmp) @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
-+ i(v.xsensor.vfield)
-tran 100n 511u 0 250n uic
+save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
++ v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
++ v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
++ @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
+tran 100n 221u 0 250n uic
 
 * output offset at zero input and zero codes, between clock edges
 let vdiff = v(outp) - v(outn)
@@ -27,9 +34,12 @@ meas tran share2 find @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids] at=44u
 let share_min_ua = 1e6 * (share1 * (share1 lt share2) + share2 * (share1 ge share2))
 echo "share_min_ua = $&share_min_ua"
 
-let iin = i(v.xsensor.vfield)
+* the input-referred DAC step is taken as the unit itself (buffer current gain 1)
+let dac_unit = i(vunit_replica) / 64
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(clk) v(cmp) iin
+wrdata offset.txt v(vdd) v(done) v(flip_state) dac_unit
++ v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
++ v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 .endc
 .end

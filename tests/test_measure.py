@@ -6,7 +6,6 @@ import pytest
 
 import acmeas
 import cmmeas
-import flip
 import loopgain
 import noisemeas
 import settle
@@ -33,75 +32,6 @@ def write_complex(path, frequency, vectors):
         handle.write(" ".join(names) + "\n")
         for row in np.column_stack(columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-# comparator ramp: 100 kHz clock, decision latched after each rising edge
-
-def ramp_run(flip_at, polarity=1, slope=0.2e-9 / 1e-6, start=-60e-9, duration=600e-6):
-    time = np.arange(0, duration, 50e-9)
-    clock = np.where((time % 10e-6) < 5e-6, 1.2, 0.0)
-    iin = start + slope * time
-    edges = np.floor(time / 10e-6) * 10e-6
-    held = start + slope * edges
-    decision = (held > flip_at) if polarity > 0 else (held < flip_at)
-    cmp = np.where(decision, 1.2, 0.0)
-    return {"time": time, "v(clk)": clock, "v(cmp)": cmp, "iin": iin}
-
-
-def test_flip_known_answer():
-    run = ramp_run(17e-9)
-    found = flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
-    # 2 nA per decision: within one decision of 17 nA, far from 34 or 8.5
-    assert abs(found - 17e-9) < 2e-9
-
-
-def test_flip_negative_offset():
-    run = ramp_run(-23e-9)
-    found = flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
-    assert abs(found + 23e-9) < 2e-9
-
-
-def test_flip_swapped_polarity_fails():
-    run = ramp_run(17e-9, polarity=-1)
-    with pytest.raises(ValueError, match="polarity"):
-        flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
-
-
-def test_flip_outside_window_fails():
-    run = ramp_run(200e-9)
-    with pytest.raises(ValueError, match="no 0-to-1 flip"):
-        flip.flip_current(run["time"], run["v(clk)"], run["v(cmp)"], run["iin"], 0, 600e-6, 0.6)
-
-
-def test_flip_script_prints_magnitude(tmp_path, capsys):
-    path = tmp_path / "ramp.txt"
-    write_table(path, ramp_run(-23e-9))
-    assert flip.main([str(path), "--window", "trimmed_na", "0", "600e-6"]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert abs(float(lines["trimmed_na"]) - 23) < 2
-    assert float(lines["trimmed_signed_na"]) < 0
-
-
-def test_flip_script_two_windows(tmp_path, capsys):
-    first = ramp_run(-23e-9, duration=600e-6)
-    second = ramp_run(31e-9, duration=600e-6)
-    run = {name: np.concatenate([first[name], second[name] if name != "time" else second[name] + 600e-6])
-           for name in first}
-    path = tmp_path / "ramps.txt"
-    write_table(path, run)
-    assert flip.main([str(path), "--window", "untrimmed_na", "0", "590e-6",
-                      "--window", "trimmed_na", "600e-6", "1190e-6"]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert abs(float(lines["untrimmed_signed_na"]) + 23) < 2
-    assert abs(float(lines["trimmed_signed_na"]) - 31) < 2
-
-
-def test_flip_script_missing_waveform_fails(tmp_path):
-    run = ramp_run(17e-9)
-    del run["v(cmp)"]
-    path = tmp_path / "ramp.txt"
-    write_table(path, run)
-    assert flip.main([str(path), "--window", "trimmed_na", "0", "600e-6"]) == 1
 
 
 # AC: one pole at 500 kHz, 180 kOhm

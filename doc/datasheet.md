@@ -16,13 +16,13 @@ netlists (no layout is drawn yet), and each names the run that made it.
 | vgsen | out | about 0.64 V | sensor gate |
 | tail | in/out | 20 uA sink near 0.30 V | sensor source |
 | d1, d2 | in/out | about 0.55 V | sensor drains |
-
-The node voltages above are from the opmargin bench at tt (schematic, run
-with `make sim BENCH=opmargin CORNER=tt`).
 | outp, outn | out | 0.75 V | outputs, 1 pF each |
 | clk | in | 100 kHz | comparator clock, decides on the rising edge |
 | cmp | out | logic | 1 when outp was above outn at the last rising edge |
 | code_p6..0, code_n6..0 | in | logic | Icalp and Icaln DAC codes, MSB first |
+
+The node voltages above are from the opmargin bench at tt (schematic, run
+with `make sim BENCH=opmargin CORNER=tt`).
 
 The search logic (rtl/cromag_search.sv) takes clk, rst_n (asynchronous, active
 low), start and cmp, and gives both codes and done. A search begins only when
