@@ -31,28 +31,37 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn
-yet), from the CI run of `bash .ci/run` on a clean clone of commit d57fb13 on
-2026-12-20. Rows marked pending are in signoff/pending with their reason.
+yet), from the CI run of `bash .ci/run` on a clean clone of commit 880d0dd on
+2026-12-20, which ended in SIGNOFF OPEN with its 39 tests passed. Rows marked
+pending are in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | channel step Vdiff/Iin after the search (function) | at least 140 kOhm | 198.2 | 217.1 | 178.2 | met |
 | transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.2 | no operating point | 178.4 | pending |
 | bandwidth (ac) | at least 200 kHz | 639.8 | no operating point | 753.3 | pending |
-| offset after the search, worst of 10 samples | at most 30 nA | 8.2 | 8.2 (7 of 10 ran) | 8.2 (9 of 10 ran) | pending |
-| offset before trim, reported | none | 100 (one ramp step is 100 nA) | 100 | 100 | stretch |
+| offset after the search, worst of 10 samples | at most 30 nA | 6.7 | 8.2 (8 of 10 ran) | 7.7 | pending |
+| offset before trim, worst sample, reported | none | 117.0 nA | 133.4 nA (8 of 10 ran) | 102.0 nA | stretch |
 | output offset at zero codes, worst sample | none | 24.0 mV | 29.1 mV | 19.2 mV | stretch |
+| offset at 0 C and 70 C after a trim at 27 C, 5 samples | at most 40 nA | 10.7 (4 of 5 ran) | | | stretch |
 | calibration range, each DAC | at least 0.9 uA | 1.045 | 1.024 | 1.102 | met |
 | output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.78 | 4.02 | 2.77 | met |
 | input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.04 | no operating point | 0.99 | pending |
 | CM loop phase margin | at least 55 deg | 67.0 | no operating point | 66.8 | pending |
+| booster loop phase margin | at least 55 deg | | | | not built |
 | supply current with sensor and ibias | at most 70 uA | 46.7 | | | met |
 | start-up after a 10 us ramp | at most 50 us | 11.7 | 12.8 | 11.5 | met |
 | smaller buffer share, cm bench, bias_scale 0.8 to 1.2 (own row) | at least 0.1 uA | 0.438 | 0.467 | 0.441 | met |
-| smaller buffer share over mismatch (own row) | at least 0.1 uA | 0.445 | 0.464 | 0.458 | pending |
+| smaller buffer share over mismatch (own row) | at least 0.1 uA | 0.445 | 0.464 (8 of 10 ran) | 0.458 | pending |
 | common-mode rejection at 1 kHz over mismatch | at least 60 dB | 42.0 | | | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
-| model agreement, drift, flow and slack, core area | | | | | not built |
+| model agreement, flow and slack, core area | | | | | not built |
+
+The offset bench finds the comparator's flip by a successive approximation of
+the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
+figure is within 0.25 nA. The untrimmed offset is the found code times the DAC
+unit plus the signed trimmed flip. Runs that did not finish stopped with a time
+step too small on d1 (offset at ss_cold samples 4 and 9, drift sample 5).
 
 The ss_cold gaps are ngspice failing to find the channel's operating point
 there (doc/failures/simulation-operating-point.md). The channel itself powers
@@ -71,23 +80,21 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-CPU time of each bench's nominal run at tt, one ngspice thread, taken from its
-run folder's file times in the same CI run: ac 22 s, calrange 12 s, channel
-146 s, cm 89 s for each bias_scale, cmloop 28 s, noise 12 s, startup 58 s,
-supply 65 s, offset 419 s for each sample. The mismatch benches repeat their
-run for every sample (10 at each of three corners for offset, 10 for ac).
-The whole CI run took 2045 s of wall time and 14,260 s of CPU time (user and
-system) on 8 cores, most of it the offset bench's 33 runs. That run ended in
-SIGNOFF FAIL, because the rows it found unmeasured at ss_cold were not yet on
-the pending list. The list now holds exactly those rows; the run was not
-repeated with it.
+CPU time of each bench's run at tt, one ngspice thread, taken from its run
+folder's file times in the same CI run, with eight runs at a time on eight
+cores: ac 27 s, calrange 11 s, channel 167 s, cm 66 s for each bias_scale,
+cmloop 26 s, noise 16 s, startup 65 s, supply 78 s, offset 94 s and drift
+158 s for each sample. The mismatch benches repeat their run for every sample
+(10 at each of three corners for offset, 10 at tt for ac, 5 at tt for drift).
+The whole CI run took 1122 s of wall time and 6989 s of CPU time (user and
+system) on 8 cores.
 
 | command | does |
 |---|---|
 | `make` | netlists the schematics, compiles the search logic, makes the benches' nodeset |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | the whole sign-off, as CI runs it |
-| `make crossings` | the corner crossings, outside CI, into build/crossings/summary.txt |
+| `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
 
 ## Repository
