@@ -1,7 +1,7 @@
 * cromag drift: offset search at 27 C, then the flip current at 0 C and 70 C with the codes held
 .include benches/channel.inc
 .include benches/flip.inc
-.param supply_ramp=1 held=0 code_p=0 code_n=0
+.param supply_ramp=1 held=0
 
 * A relative tolerance of 1e-3 halves the time points of these long runs. At tt,
 * mismatch samples 1 and 8 gave the same codes and flip currents as with 1e-4.
@@ -11,12 +11,14 @@
 .param flip_start=1
 
 * The search logic runs in Icarus, which cannot be started twice in one
-* ngspice run, so the held runs leave it out and set the codes by parameter.
+* ngspice run, so the held runs leave it out and set code_p and code_n of
+* static.inc by alterparam.
 .if (held == 0)
 .include benches/search.inc
 .else
-.include benches/held.inc
+.include benches/static.inc
 .endif
+.param clock_running=1
 
 .control
 set num_threads=1

@@ -102,7 +102,11 @@ def main(argv=None):
             tables[name] = (data, float(start))
             figures += [(f"{name}_na", abs(flips[name]) * 1e9), (f"{name}_signed_na", flips[name] * 1e9)]
 
-        named = args.held + ([args.untrimmed] if args.untrimmed else []) + (args.worst or [None])[1:]
+        named = list(args.held)
+        if args.untrimmed:
+            named.append(args.untrimmed)
+        if args.worst:
+            named += args.worst[1:]
         unknown = [name for name in named if name not in flips]
         if unknown:
             raise ValueError(f"no --run named {', '.join(unknown)}")
