@@ -87,7 +87,9 @@ cmloop 26 s, noise 16 s, startup 65 s, supply 78 s, offset 94 s and drift
 158 s for each sample. The mismatch benches repeat their run for every sample
 (10 at each of three corners for offset, 10 at tt for ac, 5 at tt for drift).
 The whole CI run took 1122 s of wall time and 6989 s of CPU time (user and
-system) on 8 cores.
+system) on 8 cores. A second CI run, on commit 1c1d4c0, gave exactly the same
+figures and took 1433 s of wall time and 9205 s of CPU time, with every bench
+10 to 50% slower on the same work.
 
 | command | does |
 |---|---|
