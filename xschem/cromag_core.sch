@@ -144,36 +144,3 @@ C {lab_pin.sym} 2380 -200 0 0 {name=l94 lab=d2}
 C {lab_pin.sym} 2420 -170 0 1 {name=l95 lab=tail}
 C {lab_pin.sym} 2420 -200 0 1 {name=l96 lab=vss}
 T {matches MBOOST1} 2460 -180 0 0 0.2 0.2 {}
-T {wire loads} -60 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CD1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l65 lab=d1}
-C {lab_pin.sym} 0 830 0 0 {name=l66 lab=vss}
-T {d1 run} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CD2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l67 lab=d2}
-C {lab_pin.sym} 300 830 0 0 {name=l68 lab=vss}
-T {d2 run} 340 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CTAIL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l69 lab=tail}
-C {lab_pin.sym} 600 830 0 0 {name=l70 lab=vss}
-T {tail run} 640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CVBN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 900 770 0 0 {name=l71 lab=vbn}
-C {lab_pin.sym} 900 830 0 0 {name=l72 lab=vss}
-T {vbn gate line} 940 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CVCN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=l73 lab=vcn}
-C {lab_pin.sym} 1200 830 0 0 {name=l74 lab=vss}
-T {vcn gate line} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=CVBP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} 1500 830 0 0 {name=l76 lab=vss}
-T {vbp gate line} 1540 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=CVCP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1800 770 0 0 {name=l77 lab=vcp}
-C {lab_pin.sym} 1800 830 0 0 {name=l78 lab=vss}
-T {vcp gate line} 1840 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 800 0 0 {name=CVBCG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l79 lab=vbcg}
-C {lab_pin.sym} 2100 830 0 0 {name=l80 lab=vss}
-T {vbcg to both booster loads} 2140 780 0 0 0.2 0.2 {}
