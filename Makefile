@@ -9,9 +9,9 @@ BENCH ?= channel
 CORNER ?= tt
 CONFIG := signoff/cromag.toml
 
-.PHONY: all deps netlist rtl nodeset sim signoff test crossings clean
+.PHONY: all deps netlist rtl layout sim signoff test crossings clean
 
-all: deps netlist rtl nodeset
+all: deps netlist rtl layout
 
 # Python packages the scripts and the model import
 deps: build/.deps
@@ -44,34 +44,22 @@ build/rtl/%.vvp: tb/%.sv $(RTL)
 build/rtl/cromag_search_cosim.inc: build/rtl/cromag_search_cosim.vvp
 	printf '.model cromag_search_logic d_cosim simulation="ivlng" sim_args=["%s"]\n' $(CURDIR)/$< > $@
 
-# Newton's first guess for every bench: the node voltages at the end of a
-# power-up transient at tt, written as .nodeset lines. The comparator's latch
-# is left out: a guess half-way between its two states stalls Newton.
-MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-nodeset: build/nodeset.inc
-build/nodeset.inc: benches/powerup.sp benches/channel.inc benches/environment.inc benches/static.inc \
-  cells/cromag.spice cells/magfet.spice $(NETLISTS)
-	@mkdir -p build/nodeset
-	: > $@
-	printf '%s\n' '* power-up at tt' \
-	  '.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerRES.lib res_typ' \
-	  '.lib $(MODELS)/cornerCAP.lib cap_typ' '.temp 27' '.param vdd=1.2' \
-	  $(NETLISTS:%='.include $(CURDIR)/%') > build/nodeset/run.sp
-	cat benches/powerup.sp >> build/nodeset/run.sp
-	printf '%s\n' 'set ng_nomodcheck' 'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/psp103_nqs.osdi' \
-	  'osdi $(OSDI)/r3_cmc.osdi' 'osdi $(OSDI)/mosvar.osdi' \
-	  "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > build/nodeset/.spiceinit
-	cd build/nodeset && ngspice -b run.sp > run.log 2>&1
-	test $$(grep -c '^\.ic ' build/nodeset/nodeset.ic) -gt 100
-	sed -e 's/^\.ic /.nodeset /' -e '/xcomp\./d' -e '/v(cmp)/d' build/nodeset/nodeset.ic > $@.tmp
-	mv $@.tmp $@
+# The drawn core. Magic leaves EXTBlock out of its GDS, so extblock.py puts it
+# over each rppd; the klayout module is in $(PYTHON_EXE).
+PYTHON_EXE ?= python3
+layout: build/layout/cromag_core.gds
+build/layout/cromag_core.gds: layout/cromag_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cromag_core.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/cromag_core_magic.gds $@
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in signoff/cromag.toml signoff/cromag_core.toml; do signoff run $$config || exit 1; done
 
 test: all
 	python3 -m pytest -q tests
@@ -80,7 +68,7 @@ test: all
 # of build/crossings/summary.txt is one bench at one crossing; a run that fails
 # is kept in the summary too.
 CROSSINGS := ss_hot ff_cold ff_hot_low sf fs ss_res_bcs ff_res_wcs
-CROSSING_BENCHES := cm calrange startup opmargin
+CROSSING_BENCHES := cm calrange startup opmargin boostloop
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	cat $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt

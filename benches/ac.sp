@@ -3,19 +3,26 @@
 .include benches/static.inc
 
 
-* Iin into the sensor's field input; a common-mode input pulls both drains alike
+* Iin into the sensor's field input. The common-mode input pulls both drains
+* alike to vss, so it does not return through the sensor halves.
 .param dm_ac=1 cm_ac=0
 iin 0 fin dc 0 ac {dm_ac}
-icm1 d1 tail dc 0 ac {cm_ac}
-icm2 d2 tail dc 0 ac {cm_ac}
+icm1 d1 0 dc 0 ac {cm_ac}
+icm2 d2 0 dc 0 ac {cm_ac}
 
+* Operating point by a 60 us power-up transient (optran), which covers the
+* channel's start-up at every corner. Newton from nothing does not converge at
+* ss_cold, and with 100 ns steps the transient stopped with a time step too
+* small on some mismatch samples. reset clears the setting, so it is given
+* again after each one.
 .control
 set num_threads=1
-op
+optran 0 0 0 25n 60u 0
 ac dec 20 1 100meg
 alterparam dm_ac=0
 alterparam cm_ac=1
 reset
+optran 0 0 0 25n 60u 0
 ac dec 20 1 100meg
 let vdm = ac1.v(outp) - ac1.v(outn)
 let vcm = ac2.v(outp) - ac2.v(outn)

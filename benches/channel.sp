@@ -1,26 +1,32 @@
-* cromag channel: power-up, reset, offset search at zero field, then input steps of +-0.5 uA
+* cromag channel: power-up, reset, offset search with a 0.4 uA sensor offset, then input steps of +-0.5 uA
 .include benches/channel.inc
 .include benches/search.inc
+.include benches/buffers.inc
 .param supply_ramp=1
 
+* Geometric offset of the sensor, so that the step is only right after a
+* search that trimmed it: about 49 DAC steps, under half the calibration range
+.param sensor_offset=0.4u
 
 * zero field through the search (done near 130 us), then +0.5 uA and -0.5 uA
 iin 0 fin pwl(0 0 150u 0 150.05u 0.5u 180u 0.5u 180.05u -0.5u)
 
+* DAC unit: 64 units on the DACs' own bias, drain at the outputs' common mode
+egate_unit unit_gate 0 xdut.vbdac 0 1
+xunit_replica unit_drain unit_gate vdd vdd sg13_lv_pmos w=32u l=4u ng=64 m=1
+vunit_replica unit_drain 0 0.75
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
+save v(outp) v(outn) v(done) i(vunit_replica)
++ v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
++ @n.xbuffer1_replica.nsg13_lv_nmos[vds] @n.xbuffer1_replica.nsg13_lv_nmos[vdss]
++ @n.xbuffer2_replica.nsg13_lv_nmos[vds] @n.xbuffer2_replica.nsg13_lv_nmos[vdss]
 tran 100n 210u 0 250n uic
 let vdiff = v(outp) - v(outn)
 
-* read each step between a falling and the next rising clock edge
-meas tran high avg vdiff from=171u to=174u
-meas tran low avg vdiff from=201u to=204u
-let step_kohm = (high - low) / 1u / 1e3
-echo "step_kohm = $&step_kohm"
-
-* trim the search left
+* codes the search left
 meas tran done_at find v(done) at=145u
 let code_p = 0
 let code_n = 0
@@ -36,5 +42,34 @@ let search_done = done_at gt 0.5
 echo "search_done = $&search_done"
 echo "code_p = $&code_p"
 echo "code_n = $&code_n"
+
+* smaller buffer margin from the start of the search to the falling edge after it
+let margin1 = @n.xbuffer1_replica.nsg13_lv_nmos[vds] - @n.xbuffer1_replica.nsg13_lv_nmos[vdss]
+let margin2 = @n.xbuffer2_replica.nsg13_lv_nmos[vds] - @n.xbuffer2_replica.nsg13_lv_nmos[vdss]
+meas tran low1 min margin1 from=42u to=140u
+meas tran low2 min margin2 from=42u to=140u
+let buffer_margin_mv = 1e3 * (low1 * (low1 lt low2) + low2 * (low1 ge low2))
+echo "buffer_margin_mv = $&buffer_margin_mv"
+
+* each level read between a falling and the next rising clock edge
+meas tran trimmed avg vdiff from=141u to=144u
+meas tran high avg vdiff from=171u to=174u
+meas tran low avg vdiff from=201u to=204u
+let rt = (high - low) / 1u
+
+* residual after the search, in output DAC steps
+meas tran unit_current avg i(vunit_replica) from=141u to=144u
+let dac_unit = unit_current / 64
+let null_steps = abs(trimmed) / (dac_unit * rt)
+echo "null_steps = $&null_steps"
+
+* The step counts only after a search that finished and nulled the output.
+let nulled = null_steps le 2
+if search_done and nulled
+  let step_kohm = rt / 1e3
+  echo "step_kohm = $&step_kohm"
+else
+  echo "no step: the search did not finish or left the output more than two steps from null"
+end
 .endc
 .end

@@ -1,29 +1,37 @@
-* cromag cm: output common mode after 60 us, started with the outputs at vdd and at 0 V
+* cromag cm: output common mode for 60 us after the outputs are let go from vdd and from 0 V
 .include benches/channel.inc
 .include benches/static.inc
+.param supply_ramp=1
 
 iin 0 fin dc 0
 
-* the start clamps only the outputs; every other node starts from its operating point
-.param cm_start={vdd}
-.ic v(outp)={cm_start} v(outn)={cm_start}
+* The outputs are held at cm_start (ramped with the supply) through 1 kOhm
+* while the channel powers up from zero, then let go at 30 us, so every other
+* node starts from its working state. An operating point with the outputs set
+* by .ic did not always converge at ss_cold, and ngspice's fallback to a
+* transient then drops the .ic without an error.
+.param cm_start={vdd} release=30u
+vhold hold 0 pwl(0 1 {release} 1 {release+100n} 0)
+vhold_level hold_level 0 pwl(0 {cm_start*(1-supply_ramp)} 10u {cm_start})
+bholdp outp hold_level i = v(hold) * v(outp, hold_level) / 1k
+bholdn outn hold_level i = v(hold) * v(outn, hold_level) / 1k
 
 .control
 set num_threads=1
-save v(outp) v(outn) @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
+save v(outp) v(outn) i(vsharen) i(vsharep)
 set wr_singlescale
 set wr_vecnames
 
-tran 20n 60u
-let share1 = @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids]
-let share2 = @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
+tran 50n 90u 0 100n uic
+let share1 = i(vsharen)
+let share2 = i(vsharep)
 wrdata cm_high.txt v(outp) v(outn) share1 share2
 
 alterparam cm_start=0
 reset
-tran 20n 60u
-let share1 = @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids]
-let share2 = @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
+tran 50n 90u 0 100n uic
+let share1 = i(vsharen)
+let share2 = i(vsharep)
 wrdata cm_low.txt v(outp) v(outn) share1 share2
 .endc
 .end

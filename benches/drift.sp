@@ -3,8 +3,10 @@
 .include benches/flip.inc
 .param supply_ramp=1 held=0
 
-* A relative tolerance of 1e-3 halves the time points of these long runs. At tt,
-* mismatch samples 1 and 8 gave the same codes and flip currents as with 1e-4.
+* A relative tolerance of 1e-3 halves the time points of this long run, which
+* holds three flip searches. At tt, offset samples 1 and 8 gave the same codes
+* and flip currents as with 1e-4, but some offset runs at ss_cold stopped at a
+* clock edge with 1e-3, so the offset bench itself keeps the header's 1e-4.
 .options reltol=1e-3
 
 * no flip search while the offset search runs

@@ -1,12 +1,12 @@
 * channel environment: sensor, reference current, common-mode reference, output loads
 .include cells/magfet.spice
 
-.param bias_scale=1 supply_ramp=0
+.param bias_scale=1 supply_ramp=0 sensor_offset=0
 
 * supply, powered up over 10 us where supply_ramp is 1
 vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} 10u {vdd})
 
-xsensor d1 d2 vgsen tail fin 0 magfet
+xsensor d1 d2 vgsen tail fin 0 magfet offset={sensor_offset}
 
 * Reference from the chip's bias block: a PMOS mirror on its own supply, so the
 * pin can never be pushed above vdd. Its seed scales with that supply and is

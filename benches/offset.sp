@@ -4,8 +4,10 @@
 .include benches/flip.inc
 .param supply_ramp=1 flip_start=130u
 
-* A relative tolerance of 1e-3 halves the time points of these long runs. At tt,
-* mismatch samples 1 and 8 gave the same codes and flip currents as with 1e-4.
+* A relative tolerance of 1e-3 halves the time points of these long runs. At
+* ss_cold, samples 3 and 9 gave the same codes and flips as with 1e-4, to 1 pA.
+* Some samples stop with a time step too small at a clock edge under either
+* tolerance (see the design-failure notes).
 .options reltol=1e-3
 
 * DAC unit: 64 units on the DACs' own bias, drain at the outputs' common mode,
@@ -19,7 +21,7 @@ set num_threads=1
 save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
-+ @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids]
++ i(vsharen) i(vsharep)
 tran 100n 221u 0 250n uic
 
 * output offset at zero input and zero codes, between clock edges
@@ -29,8 +31,8 @@ let output_mv = 1e3 * abs(zero)
 echo "output_mv = $&output_mv"
 
 * smaller buffer share at zero input
-meas tran share1 find @n.xdut.xcore.xmbuf1.nsg13_lv_nmos[ids] at=44u
-meas tran share2 find @n.xdut.xcore.xmbuf2.nsg13_lv_nmos[ids] at=44u
+meas tran share1 find i(vsharen) at=44u
+meas tran share2 find i(vsharep) at=44u
 let share_min_ua = 1e6 * (share1 * (share1 lt share2) + share2 * (share1 ge share2))
 echo "share_min_ua = $&share_min_ua"
 

@@ -95,7 +95,11 @@ def test_loopgain_without_crossing_fails():
 
 
 def test_tian_probe_in_ngspice(tmp_path):
-    """The deck's probe and the script together give the known margin."""
+    """The deck's probe and the script together give the hand-computed margin of a loaded loop.
+
+    The 1 MOhm driver into 1 MOhm and 2 pF makes the current terms count: with
+    the cross term dropped the script would read 45.8 deg at 210 kHz.
+    """
     out = tmp_path / "tian.txt"
     deck = (ROOT / "tests/cases/tian_two_pole.sp").read_text().replace("$outfile", str(out))
     (tmp_path / "tian.sp").write_text(deck)
@@ -104,8 +108,8 @@ def test_tian_probe_in_ngspice(tmp_path):
         [sys.executable, str(ROOT / "benches/loopgain.py"), str(out)], capture_output=True, text=True, check=True
     )
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["phase_margin_deg"]) == pytest.approx(65.6, abs=0.3)
-    assert float(figures["unity_gain_khz"]) == pytest.approx(910.2, rel=0.01)
+    assert float(figures["phase_margin_deg"]) == pytest.approx(24.37, abs=0.3)
+    assert float(figures["unity_gain_khz"]) == pytest.approx(259.35, rel=0.01)
 
 
 # noise integration
@@ -149,14 +153,25 @@ def test_settle_never_fails():
         settle.settle_time(time, np.full_like(time, 1.0), 0.75, 0.03, 5e-6)
 
 
-# common-mode runs: the worst of two starts, in both orders
+# common-mode runs: the largest deviation over the settled window, worst of two starts
+
+def write_cm_run(path, time, common, share1, share2):
+    write_table(path, {"time": time, "v(outp)": common + 0.01, "v(outn)": common - 0.01,
+                       "share1": share1, "share2": share2})
+
+
+def cm_figures(capsys, paths):
+    assert cmmeas.main([str(path) for path in paths]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
 
 def test_cm_worst_in_both_orders():
-    high = (0.762, 0.61e-6)
-    low = (0.741, 0.58e-6)
+    high = (0.012, 0.61e-6)
+    low = (-0.019, 0.58e-6)
     for runs in ([high, low], [low, high]):
-        error, share = cmmeas.worst(runs, 0.75)
-        assert error == pytest.approx(0.012)
+        deviation, share = cmmeas.worst(runs)
+        assert deviation == pytest.approx(-0.019)
         assert share == pytest.approx(0.58e-6)
 
 
@@ -164,15 +179,65 @@ def test_cm_script_known_answer(tmp_path, capsys):
     time = np.linspace(0, 60e-6, 601)
     paths = []
     for name, common, share in (("high", 0.745, 0.6e-6), ("low", 0.770, 0.5e-6)):
-        path = tmp_path / f"{name}.txt"
-        write_table(path, {"time": time, "v(outp)": np.full_like(time, common + 0.01),
-                           "v(outn)": np.full_like(time, common - 0.01),
-                           "share1": np.full_like(time, share), "share2": np.full_like(time, share + 1e-7)})
-        paths.append(str(path))
-    assert cmmeas.main(paths) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["vcm_error_mv"]) == pytest.approx(20, abs=0.01)
-    assert float(figures["share_min_ua"]) == pytest.approx(0.5, abs=1e-3)
+        paths.append(tmp_path / f"{name}.txt")
+        write_cm_run(paths[-1], time, np.full_like(time, common), np.full_like(time, share),
+                     np.full_like(time, share + 1e-7))
+    figures = cm_figures(capsys, paths)
+    assert figures["vcm_error_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["vcm_deviation_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["share_min_ua"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_cm_ripple_is_not_averaged_away(tmp_path, capsys):
+    """4 mV of offset with 60 mV of ripple at 200 kHz reads 64 mV; its mean would be 4 mV."""
+    time = np.linspace(0, 60e-6, 3001)
+    common = 0.75 + 0.004 + 0.060 * np.sin(2 * np.pi * 200e3 * time)
+    path = tmp_path / "ripple.txt"
+    write_cm_run(path, time, common, np.full_like(time, 0.6e-6), np.full_like(time, 0.6e-6))
+    assert cm_figures(capsys, [path])["vcm_error_mv"] == pytest.approx(64, abs=0.01)
+
+
+def test_cm_negative_worst(tmp_path, capsys):
+    """A common mode 21 mV low with 3 mV of ripple is 24 mV off, below 0.75 V, in either order."""
+    time = np.linspace(0, 60e-6, 3001)
+    low = tmp_path / "low.txt"
+    write_cm_run(low, time, 0.75 - 0.021 + 0.003 * np.sin(2 * np.pi * 200e3 * time),
+                 np.full_like(time, 0.6e-6), np.full_like(time, 0.6e-6))
+    high = tmp_path / "high.txt"
+    write_cm_run(high, time, np.full_like(time, 0.762), np.full_like(time, 0.6e-6), np.full_like(time, 0.6e-6))
+    for paths in ([low, high], [high, low]):
+        figures = cm_figures(capsys, paths)
+        assert figures["vcm_error_mv"] == pytest.approx(24, abs=0.01)
+        assert figures["vcm_deviation_mv"] == pytest.approx(-24, abs=0.01)
+
+
+def test_cm_smaller_share2(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 601)
+    path = tmp_path / "run.txt"
+    write_cm_run(path, time, np.full_like(time, 0.75), np.full_like(time, 0.61e-6), np.full_like(time, 0.43e-6))
+    assert cm_figures(capsys, [path])["share_min_ua"] == pytest.approx(0.43, abs=1e-4)
+
+
+def test_cm_settling_judged_from_the_start_of_the_window(tmp_path, capsys):
+    """0.45 V decaying with 10 us is 0.45 exp(-4) = 8.24 mV off at 40 us, where the 20 us window starts."""
+    time = np.linspace(0, 60e-6, 3001)
+    common = 0.75 + 0.45 * np.exp(-time / 10e-6)
+    path = tmp_path / "settling.txt"
+    write_cm_run(path, time, common, np.full_like(time, 0.6e-6), np.full_like(time, 0.6e-6))
+    assert cm_figures(capsys, [path])["vcm_error_mv"] == pytest.approx(8.242, rel=2e-3)
+
+
+def test_cm_short_or_garbled_run_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 301)
+    short = tmp_path / "short.txt"
+    write_cm_run(short, time, np.full_like(time, 0.75), np.full_like(time, 0.6e-6), np.full_like(time, 0.6e-6))
+    assert cmmeas.main([str(short)]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(outp) v(outn) share1 share2\n0 0.76 0.74 1e-7 x\n")
+    assert cmmeas.main([str(garbled)]) == 1
+    missing = tmp_path / "missing.txt"
+    write_table(missing, {"time": time, "v(outp)": np.full_like(time, 0.75), "v(outn)": np.full_like(time, 0.75)})
+    assert cmmeas.main([str(missing)]) == 1
 
 
 # reader

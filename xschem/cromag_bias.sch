@@ -10,6 +10,7 @@ C {ipin.sym} -800 -1160 0 0 {name=p3 lab=vbn}
 C {opin.sym} -800 -1140 0 0 {name=p4 lab=vcn}
 C {opin.sym} -800 -1120 0 0 {name=p5 lab=vcp}
 C {opin.sym} -800 -1100 0 0 {name=p6 lab=vbcg}
+C {opin.sym} -800 -1090 0 0 {name=p11 lab=vbs}
 C {opin.sym} -800 -1080 0 0 {name=p7 lab=vgsen}
 C {opin.sym} -800 -1060 0 0 {name=p8 lab=vbdac}
 C {opin.sym} -800 -1040 0 0 {name=p9 lab=vbsf}
@@ -44,10 +45,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l16 lab=vcn}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=vcn_low}
 C {lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
 T {core cascode unit, diode} 460 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RVCN w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=12 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RVCN w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l19 lab=vcn_low}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=vcn_edge}
-T {138k, mirror bottom margin above the edge} 440 280 0 0 0.2 0.2 {}
+T {117k, mirror bottom margin above the edge, the rest of the tail's headroom goes to its cascodes} 440 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MVCNB l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l21 lab=vcn_edge}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=vbn}
@@ -85,7 +86,7 @@ T {vgsen, tail replica} 1160 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MGSP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=vbea}
-C {lab_pin.sym} 1220 -570 0 1 {name=l43 lab=vgsen}
+C {lab_pin.sym} 1220 -570 0 1 {name=l43 lab=vgsen_high}
 C {lab_pin.sym} 1220 -600 0 1 {name=l44 lab=vdd}
 T {vbea device, 0.625 uA} 1260 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MGS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -94,12 +95,12 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=vgsen}
 C {lab_pin.sym} 1220 -270 0 1 {name=l47 lab=tail_replica}
 C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=vss}
 T {sensor length and current density, 1/16 of a half} 1260 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MFOLLOW[3:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MFOLLOW[5:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1580 -300 0 0 {name=l50 lab=vcn_high}
 C {lab_pin.sym} 1620 -270 0 1 {name=l51 lab=tail_replica}
 C {lab_pin.sym} 1620 -300 0 1 {name=l52 lab=vss}
-T {4 cascode units at 1/4 density hold the tail replica below vcn_high} 1660 -280 0 0 0.2 0.2 {}
+T {6 cascode units at a third of the tail cascodes' density lift the tail most when hot, where the tail cascodes' vdsat is largest} 1660 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTAILRC[2:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=tail_replica}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=vcn}
@@ -197,3 +198,38 @@ C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CVBDAC model=cparasitic C=10f spi
 C {lab_pin.sym} 1200 870 0 0 {name=l113 lab=vbdac}
 C {lab_pin.sym} 1200 930 0 0 {name=l114 lab=vss}
 T {vbdac run to both DACs} 1240 880 0 0 0.2 0.2 {}
+T {vbs, booster source level} 3560 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -600 0 0 {name=MEF[3:0] l=7u w=28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -630 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 3580 -600 0 0 {name=l116 lab=vgsen_high}
+C {lab_pin.sym} 3620 -570 0 1 {name=l117 lab=dref}
+C {lab_pin.sym} 3620 -600 0 1 {name=l118 lab=vss}
+T {4 units at 1/64 of the sensor's density and 7/4 of its length. dref sits vgsen_high less their Vgs, and the longer channel makes dref - tail rise with temperature no faster than the sensor's edge} 3660 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MEFC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l119 lab=dref}
+C {lab_pin.sym} 3580 -300 0 0 {name=l120 lab=vcn}
+C {lab_pin.sym} 3620 -270 0 1 {name=l121 lab=dref_mid}
+C {lab_pin.sym} 3620 -300 0 1 {name=l122 lab=vss}
+T {core cascode unit} 3660 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MEFN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l123 lab=dref_mid}
+C {lab_pin.sym} 3580 0 0 0 {name=l124 lab=vbn}
+C {lab_pin.sym} 3620 30 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 3620 0 0 1 {name=l126 lab=vss}
+T {core mirror unit, 0.625 uA} 3660 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -600 0 0 {name=MBR[1:0] l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -630 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 3980 -600 0 0 {name=l128 lab=dref}
+C {lab_pin.sym} 4020 -570 0 1 {name=l129 lab=vbs}
+C {lab_pin.sym} 4020 -600 0 1 {name=l130 lab=vss}
+T {two booster replicas at the boosters' density, so the boosters hold d1 and d2 at dref} 4060 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MBSN[1:0] l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l131 lab=vbs}
+C {lab_pin.sym} 3980 0 0 0 {name=l132 lab=vbn}
+C {lab_pin.sym} 4020 30 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 4020 0 0 1 {name=l134 lab=vss}
+T {two core mirror units without cascode, since vbs falls to 0.2 V at ss_cold; they sink both boosters and the replicas} 4060 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=RGSH w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+C {lab_pin.sym} 1200 -480 0 0 {name=l135 lab=vgsen_high}
+C {lab_pin.sym} 1200 -420 0 0 {name=l136 lab=vgsen}
+T {8.5k, 5 mV at 0.625 uA. The lift grows with the bias, so it is kept small} 1240 -470 0 0 0.2 0.2 {}

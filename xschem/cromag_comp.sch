@@ -42,18 +42,18 @@ C {lab_pin.sym} -20 300 0 0 {name=l18 lab=clk_i}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {weak tail, slow integration for gain} -20 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M6 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l21 lab=xa}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {32 um2 for offset, kickback grows with area} 380 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M7 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um2, offset left to the search, kick returned by CKP and CKN} 380 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l25 lab=xb}
 C {lab_pin.sym} 780 300 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 820 330 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
-T {32 um2 for offset, kickback grows with area} 780 350 0 0 0.15 0.15 {}
+T {2 um2, offset left to the search, kick returned by CKP and CKN} 780 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l29 lab=outa}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=outb}
@@ -209,3 +209,61 @@ C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C2 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 400 1470 0 1 {name=l127 lab=inn}
 C {lab_pin.sym} 400 1530 0 1 {name=l128 lab=vss}
 T {route from outn} 380 1550 0 0 0.15 0.15 {}
+T {kick neutralisation} -200 1790 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M32 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l130 lab=clk_b}
+C {lab_pin.sym} 20 1830 0 1 {name=l131 lab=kick_drive}
+C {lab_pin.sym} 20 1800 0 1 {name=l132 lab=vdd}
+T {slow rise, follows the pair's charge as the tail turns on} -20 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M33 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l133 lab=kick_drive}
+C {lab_pin.sym} 380 1800 0 0 {name=l134 lab=clk_b}
+C {lab_pin.sym} 420 1830 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 420 1800 0 1 {name=l136 lab=vss}
+T {fall timed to the precharge} 380 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CKP model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 1 {name=l137 lab=inp}
+C {lab_pin.sym} 800 1830 0 1 {name=l138 lab=kick_drive}
+T {about 10 fF, returns the charge the pair takes at each edge} 780 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CKN model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 1 {name=l139 lab=inn}
+C {lab_pin.sym} 1200 1830 0 1 {name=l140 lab=kick_drive}
+T {about 10 fF, returns the charge the pair takes at each edge} 1180 1850 0 0 0.15 0.15 {}
+T {internal wire loads} -200 2090 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 1 {name=l141 lab=xa}
+C {lab_pin.sym} 0 2130 0 1 {name=l142 lab=vss}
+T {pair drain to latch} -20 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 1 {name=l143 lab=xb}
+C {lab_pin.sym} 400 2130 0 1 {name=l144 lab=vss}
+T {pair drain to latch} 380 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 1 {name=l145 lab=outa}
+C {lab_pin.sym} 800 2130 0 1 {name=l146 lab=vss}
+T {latch node} 780 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 1 {name=l147 lab=outb}
+C {lab_pin.sym} 1200 2130 0 1 {name=l148 lab=vss}
+T {latch node} 1180 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 1 {name=l149 lab=tail}
+C {lab_pin.sym} 1600 2130 0 1 {name=l150 lab=vss}
+T {pair sources} 1580 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 1 {name=l151 lab=clk_i}
+C {lab_pin.sym} 2000 2130 0 1 {name=l152 lab=vss}
+T {tail and precharge gates} 1980 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 1 {name=l153 lab=outa_b}
+C {lab_pin.sym} 2400 2130 0 1 {name=l154 lab=vss}
+T {buffer to SR latch} 2380 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2100 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2800 2070 0 1 {name=l155 lab=outb_b}
+C {lab_pin.sym} 2800 2130 0 1 {name=l156 lab=vss}
+T {buffer to SR latch} 2780 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 2100 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 2070 0 1 {name=l157 lab=cmp}
+C {lab_pin.sym} 3200 2130 0 1 {name=l158 lab=vss}
+T {route to the search logic} 3180 2150 0 0 0.15 0.15 {}

@@ -11,9 +11,12 @@ C {opin.sym} -800 -840 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -800 -820 0 0 {name=p5 lab=vcn}
 C {ipin.sym} -800 -800 0 0 {name=p6 lab=vcp}
 C {ipin.sym} -800 -780 0 0 {name=p7 lab=vbcg}
+C {ipin.sym} -800 -770 0 0 {name=p13 lab=vbs}
 C {iopin.sym} -800 -760 0 0 {name=p8 lab=tail}
 C {iopin.sym} -800 -740 0 0 {name=p9 lab=d1}
 C {iopin.sym} -800 -720 0 0 {name=p10 lab=d2}
+C {ipin.sym} -800 -710 0 0 {name=p14 lab=sense1}
+C {ipin.sym} -800 -705 0 0 {name=p15 lab=sense2}
 C {opin.sym} -800 -700 0 0 {name=p11 lab=outp}
 C {opin.sym} -800 -680 0 0 {name=p12 lab=outn}
 T {NMOS mirror} -60 -20 0 0 0.3 0.3 {}
@@ -128,10 +131,10 @@ C {lab_pin.sym} 2020 -600 0 1 {name=l84 lab=vdd}
 T {half the vbcg diode pair, 0.3125 uA} 2060 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MBOOST1 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l85 lab=g1}
-C {lab_pin.sym} 1980 -200 0 0 {name=l86 lab=d1}
-C {lab_pin.sym} 2020 -170 0 1 {name=l87 lab=tail}
+C {lab_pin.sym} 1980 -200 0 0 {name=l86 lab=sense1}
+C {lab_pin.sym} 2020 -170 0 1 {name=l87 lab=vbs}
 C {lab_pin.sym} 2020 -200 0 1 {name=l88 lab=vss}
-T {its Vgs sets the sensor's Vds; source on tail, so it tracks the sensor} 2060 -180 0 0 0.2 0.2 {}
+T {gate on its own pin, tied to d1 at the top; source on vbs, so d1 sits at the replica's dref} 2060 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MLOAD2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 2380 -600 0 0 {name=l90 lab=vbcg}
@@ -140,7 +143,23 @@ C {lab_pin.sym} 2420 -600 0 1 {name=l92 lab=vdd}
 T {matches MLOAD1} 2460 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=MBOOST2 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l93 lab=g2}
-C {lab_pin.sym} 2380 -200 0 0 {name=l94 lab=d2}
-C {lab_pin.sym} 2420 -170 0 1 {name=l95 lab=tail}
+C {lab_pin.sym} 2380 -200 0 0 {name=l94 lab=sense2}
+C {lab_pin.sym} 2420 -170 0 1 {name=l95 lab=vbs}
 C {lab_pin.sym} 2420 -200 0 1 {name=l96 lab=vss}
 T {matches MBOOST1} 2460 -180 0 0 0.2 0.2 {}
+T {The booster gates are pins of their own, tied to d1 and d2 in cromag, so that a bench can break each booster loop at its gate without a probe in the core.} 1960 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -400 0 0 {name=CCOMP1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 0 {name=l97 lab=g1}
+C {lab_pin.sym} 2000 -370 0 0 {name=l98 lab=vss}
+T {0.15 pF, booster loop near 68 deg with 0.5 pF of wiring on d1} 2040 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=CCOMP2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -430 0 0 {name=l99 lab=g2}
+C {lab_pin.sym} 2400 -370 0 0 {name=l100 lab=vss}
+T {matches CCOMP1} 2440 -420 0 0 0.2 0.2 {}
+T {booster current return} 2760 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MRETURN[1:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 2780 -600 0 0 {name=l102 lab=vbcg}
+C {lab_pin.sym} 2820 -570 0 1 {name=l103 lab=tail}
+C {lab_pin.sym} 2820 -600 0 1 {name=l104 lab=vdd}
+T {two booster-load units give the tail back the boosters' current, which now leaves through vbs} 2860 -580 0 0 0.2 0.2 {}

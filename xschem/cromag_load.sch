@@ -18,18 +18,18 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rloadn w=1e-6 l=37.7e-6 model=rppd body=v
 C {lab_pin.sym} 600 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 600 30 0 1 {name=l4 lab=outn}
 T {200k in 20 segments, 1u wide for matching} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mcascp l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mcascp l=1u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=sinkp}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=vss}
-T {wide, low Vgs leaves the sink headroom at vcn 0.45 V} 60 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mcascn l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48u, Vgs near 55 mV at ff_hot keeps the sink saturated at vcn 0.39 V} 60 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mcascn l=1u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 580 300 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 620 330 0 1 {name=l11 lab=sinkn}
 C {lab_pin.sym} 620 300 0 1 {name=l12 lab=vss}
-T {wide, low Vgs leaves the sink headroom at vcn 0.45 V} 660 280 0 0 0.2 0.2 {}
+T {48u, Vgs near 55 mV at ff_hot keeps the sink saturated at vcn 0.39 V} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msinkp l=8u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=sinkp}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=vcmfb}

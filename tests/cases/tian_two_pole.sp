@@ -1,6 +1,9 @@
-* two-pole loop of known gain, broken by a Tian probe
-* T = 1000 / ((1 + jf/1k) (1 + jf/2Meg)); the inverting amplifier drives x
-* through 100 Ohm and y loads it with 1 MOhm
+* two-pole amplifier into a loaded network, broken by a Tian probe
+* The inverting amplifier (-1000, poles at 1 kHz and 2 MHz) drives x through
+* 1 MOhm, and y is loaded by 1 MOhm in parallel with 2 pF. The divider halves
+* the gain and adds a pole at 1 / (2 pi 0.5 MOhm 2 pF) = 159.155 kHz, so
+* T = 500 / ((1 + jf/1k) (1 + jf/2M) (1 + jf/159.155k)): unity gain at
+* 259.35 kHz, phase margin 180 - 89.78 - 7.39 - 58.46 = 24.37 deg.
 
 .param tian_v=1 tian_i=0
 eamp n1 0 y 0 -1000
@@ -10,8 +13,9 @@ ebuf1 n3 0 n2 0 1
 rpole2 n3 n4 1k
 cpole2 n4 0 79.577p
 ebuf2 n5 0 n4 0 1
-rout n5 x 100
-rin y 0 1e12
+rout n5 x 1meg
+rin y 0 1meg
+cin y 0 2p
 vprobe x y dc 0 ac {tian_v}
 iprobe 0 x dc 0 ac {tian_i}
 

@@ -93,7 +93,7 @@ figures and took 1433 s of wall time and 9205 s of CPU time, with every bench
 
 | command | does |
 |---|---|
-| `make` | netlists the schematics, compiles the search logic, makes the benches' nodeset |
+| `make` | netlists the schematics, compiles the search logic, draws the core's layout into build/layout |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |

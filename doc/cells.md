@@ -8,14 +8,15 @@ runs beside them in the benches.
 
 | cell | ports, in subcircuit order |
 |---|---|
-| cromag_core | vdd vss ibias vbn vcn vcp vbcg tail d1 d2 outp outn |
-| cromag_bias | vdd vss vbn vcn vcp vbcg vgsen vbdac vbsf vbea |
+| cromag_core | vdd vss ibias vbn vcn vcp vbcg vbs tail d1 d2 sense1 sense2 outp outn |
+| cromag_bias | vdd vss vbn vcn vcp vbcg vbs vgsen vbdac vbsf vbea |
 | cromag_load | vdd vss vcn outp outn vcmfb |
 | cromag_cmfb | vdd vss outp outn vcm vbsf vbea vcmfb |
 | cromag_caldac | vdd vss vbdac code6 code5 code4 code3 code2 code1 code0 iout |
 | cromag_comp | vdd vss clk inp inn cmp |
+| cromag_channel | the top's ports, then vcmfb_drive vcmfb_load sense1 sense2 outp_core outn_core |
 | cromag (top) | vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp code_p6..code_p0 code_n6..code_n0 |
-| magfet (bench model) | d1 d2 gate src fin vss |
+| magfet (bench model) | d1 d2 gate src fin vss, parameter offset (geometric Id1 - Id2, default 0) |
 
 Polarity: the buffer on d1 drives outn and the buffer on d2 drives outp, so
 Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). The Icalp DAC sources into outp
@@ -42,10 +43,17 @@ by width or by parallel units.
 | vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
 
 The buffers are regulated cascodes. A booster NMOS on each side senses its
-drain (gate on d1 or d2, source on tail) and drives the buffer's gate from a
-0.3125 uA PMOS load gated by vbcg. Its gate-source voltage sets the sensor's
-drain-source voltage, and its current returns into the tail, which has 33
-units (20.625 uA) so that each sensor half still carries 10 uA.
+drain through sense1 or sense2 and drives the buffer's gate from a 0.3125 uA
+PMOS load gated by vbcg, with 0.15 pF of MIM from its output to vss for the
+loop's phase margin. Its source sits on vbs, which cromag_bias holds one
+booster Vgs below a replica of the sensor's saturation edge, so the sensor halves
+keep 50 to 70 mV past their edge at every corner. Two more vbcg units return
+the boosters' current into the tail, so each sensor half still carries 10 uA.
+
+cromag ties sense1 and sense2 to d1 and d2, vcmfb_drive to vcmfb_load, and the
+core's outputs to outp and outn. These ties are ports of cromag_channel so that
+the cmloop and boostloop benches can break the loops and the other benches can
+meter the buffer currents, with nothing added to the product's netlist.
 
 The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
 they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14, from a

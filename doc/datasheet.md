@@ -3,8 +3,9 @@
 cromag reads a split-drain MagFET and gives a differential voltage of about
 200 kOhm times the field-driven drain-current difference Iin = Id1 - Id2. Its
 own offset is trimmed at zero field by two 7-bit current DACs under a
-successive-approximation search. All figures here come from the schematic
-netlists (no layout is drawn yet), and each names the run that made it.
+successive-approximation search. The core (mirrors, cancellation sources,
+buffers and boosters) is drawn; the other cells are schematics. Each figure
+names the run that made it and says whether the core was extracted.
 
 ## Pins
 
@@ -15,14 +16,16 @@ netlists (no layout is drawn yet), and each names the run that made it.
 | vcm | in | 0.75 V | output common-mode reference, a gate only |
 | vgsen | out | about 0.64 V | sensor gate |
 | tail | in/out | 20 uA sink near 0.30 V | sensor source |
-| d1, d2 | in/out | about 0.55 V | sensor drains |
+| d1, d2 | in/out | about 0.51 V | sensor drains |
 | outp, outn | out | 0.75 V | outputs, 1 pF each |
 | clk | in | 100 kHz | comparator clock, decides on the rising edge |
 | cmp | out | logic | 1 when outp was above outn at the last rising edge |
 | code_p6..0, code_n6..0 | in | logic | Icalp and Icaln DAC codes, MSB first |
 
-The node voltages above are from the opmargin bench at tt (schematic, run
-with `make sim BENCH=opmargin CORNER=tt`).
+The tail and drain voltages above are from the opmargin bench at tt with the
+extracted core (`signoff sim signoff/cromag.toml opmargin --corner tt`, run
+while the core's layout was taken into the channel): tail 0.297 V, d1 and d2
+0.512 V. The vgsen figure is from an earlier schematic run of the same bench.
 
 The search logic (rtl/cromag_search.sv) takes clk, rst_n (asynchronous, active
 low), start and cmp, and gives both codes and done. A search begins only when
@@ -37,11 +40,14 @@ The NMOS reference diode (4 units of 0.625 uA) feeds a 5-unit branch into the
 PMOS diode and a 33-unit tail. Ibp and Ibn are 15 PMOS units each, degenerated
 by 266 kOhm of rppd and cascoded, so each supplies 15/16 of a sensor half's
 10 uA. The remaining 0.625 uA a side flows through a regulated cascode: a
-booster NMOS with its gate on the drain and its source on the tail drives the
-buffer's gate, which divides the buffer's input resistance by the booster's
-gain and holds the sensor's drain-source voltage at one booster gate-source
-voltage. Without it the sensor half's own 250 kOhm of drain resistance took a
-fifth of the signal (see doc/failures/cromag_core-current-gain.md).
+booster NMOS with its gate on the drain drives the buffer's gate, which divides
+the buffer's input resistance by the booster's gain. Without it the sensor
+half's own 250 kOhm of drain resistance took a fifth of the signal (see
+doc/failures/cromag_core-current-gain.md). The boosters' sources sit on vbs,
+which the bias cell holds one booster gate-source voltage below a replica of
+the sensor's saturation edge, so the sensor halves keep 50 to 70 mV past
+their edge at every corner. 0.15 pF of MIM on each booster output sets the
+loop's phase margin with 0.5 pF of wiring on each drain.
 
 Each output has a 200 kOhm rppd to vdd and a cascoded NMOS sink. Source
 followers on both outputs and on vcm, a 600 kOhm averaging network and a
