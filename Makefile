@@ -73,8 +73,9 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	cat $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
-# cm runs at each sensor bias; each run's folder is kept beside its log
+# cm and opmargin run at each sensor bias; each run's folder is kept beside its log
 CROSSING_AT_cm := --at bias_scale=0.8,1.0,1.2
+CROSSING_AT_opmargin := --at bias_scale=0.8,1.0,1.2
 build/crossings/%.txt: all
 	@mkdir -p $(@D)
 	: > $@.tmp

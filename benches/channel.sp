@@ -8,8 +8,9 @@
 * search that trimmed it: about 49 DAC steps, under half the calibration range
 .param sensor_offset=0.4u
 
-* zero field through the search (done near 130 us), then +0.5 uA and -0.5 uA
-iin 0 fin pwl(0 0 150u 0 150.05u 0.5u 180u 0.5u 180.05u -0.5u)
+* zero field through the search (done near 130 us), then +0.5 uA and -0.5 uA,
+* each step halfway between a falling and a rising clock edge
+iin 0 fin pwl(0 0 152.5u 0 152.55u 0.5u 182.5u 0.5u 182.55u -0.5u)
 
 * DAC unit: 64 units on the DACs' own bias, drain at the outputs' common mode
 egate_unit unit_gate 0 xdut.vbdac 0 1
