@@ -30,47 +30,66 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn
-yet), from the CI run of `bash .ci/run` on a clean clone of commit 880d0dd on
-2026-12-20, which ended in SIGNOFF OPEN with its 39 tests passed. Rows marked
-pending are in signoff/pending with their reason.
+Every figure below comes from the CI run of `bash .ci/run` on a clean clone
+of commit 23f8c0b on 2026-12-21, with HOME empty. signoff/cromag.toml ended in
+SIGNOFF OPEN, signoff/cromag_core.toml in SIGNOFF PASS, and the 51 tests
+passed. The core (cromag_core) is simulated from its drawn layout, extracted
+by Magic with capacitance only, in every row; the other cells are schematics.
+Rows marked pending are in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| channel step Vdiff/Iin after the search (function) | at least 140 kOhm | 198.2 | 217.1 | 178.2 | met |
-| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.2 | no operating point | 178.4 | pending |
-| bandwidth (ac) | at least 200 kHz | 639.8 | no operating point | 753.3 | pending |
-| offset after the search, worst of 10 samples | at most 30 nA | 6.7 | 8.2 (8 of 10 ran) | 7.7 | pending |
-| offset before trim, worst sample, reported | none | 117.0 nA | 133.4 nA (8 of 10 ran) | 102.0 nA | stretch |
-| output offset at zero codes, worst sample | none | 24.0 mV | 29.1 mV | 19.2 mV | stretch |
-| offset at 0 C and 70 C after a trim at 27 C, 5 samples | at most 40 nA | 10.7 (4 of 5 ran) | | | stretch |
-| calibration range, each DAC | at least 0.9 uA | 1.045 | 1.024 | 1.102 | met |
-| output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.78 | 4.02 | 2.77 | met |
-| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.04 | no operating point | 0.99 | pending |
-| CM loop phase margin | at least 55 deg | 67.0 | no operating point | 66.8 | pending |
-| booster loop phase margin | at least 55 deg | | | | not built |
-| supply current with sensor and ibias | at most 70 uA | 46.7 | | | met |
-| start-up after a 10 us ramp | at most 50 us | 11.7 | 12.8 | 11.5 | met |
-| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 (own row) | at least 0.1 uA | 0.438 | 0.467 | 0.441 | met |
-| smaller buffer share over mismatch (own row) | at least 0.1 uA | 0.445 | 0.464 (8 of 10 ran) | 0.458 | pending |
-| common-mode rejection at 1 kHz over mismatch | at least 60 dB | 42.0 | | | stretch, missed |
+| channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 197.5 | 216.3 | 179.0 | met |
+| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.2 | 217.0 | 179.8 | met |
+| bandwidth (ac) | at least 200 kHz | 676.6 | 560.0 | 843.1 | met |
+| offset after the search, worst sample that ran | at most 30 nA | 8.2 (9 of 10 ran) | 9.2 (7 of 10 ran) | 7.7 (9 of 10 ran) | pending |
+| offset before trim, worst sample that ran, reported | none | 121.0 nA | 142.6 nA | 102.9 nA | stretch |
+| output offset at zero codes, worst sample that ran | none | 25.8 mV | 32.7 mV | 19.9 mV | stretch |
+| offset at 0 C and 70 C after a trim at 27 C, 5 samples | at most 40 nA | 7.7 (2 of 5 ran) | | | stretch |
+| calibration range, each DAC | at least 0.9 uA | 1.045 | 1.025 | 1.097 | met |
+| output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.78 | 3.99 | 2.73 | met |
+| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.046 | 1.119 | 0.983 | met |
+| CM loop phase margin | at least 55 deg | 65.3 | 67.8 | 63.9 | met |
+| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 61.7 | 62.3 | 62.0 | met |
+| supply current with sensor and ibias | at most 70 uA | 48.3 | | | met |
+| start-up after a 10 us ramp | at most 50 us | 11.6 | 12.8 | 11.2 | met |
+| common-mode rejection at 1 kHz over mismatch | at least 60 dB | 49.6 | | | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
-| model agreement, flow and slack, core area | | | | | not built |
+| core area (drawn) | none | 63,369 um2 | | | reported |
+| smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.438 | 0.460 | 0.450 | met |
+| model agreement, flow and slack | | | | | not built |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.435 | 0.458 | 0.442 |
+| smaller buffer share over mismatch, samples that ran | at least 0.1 uA | 0.438 | 0.460 | 0.518 |
+| smaller buffer margin during the search (channel bench) | at least 0 mV | 88.9 | 148.6 | 7.4 |
+| sensor halves past saturation, bias_scale 0.8 to 1.2 | at least 50 mV | 53.4 | 51.9 | 57.1 |
+| tail unit and cascode margin | at least 0 mV | 18.9 | 7.2 | 9.6 |
+| Ibp and Ibn units and cascodes margin | at least 0 mV | 32.9 | 46.4 | 21.2 |
+| buffer margin at 0.75 V | at least 0 mV | 108.2 | 169.8 | 25.8 |
+| load sinks and cascodes margin | at least 0 mV | 69.2 | 121.6 | 20.5 |
+
+The margins are vds - vdss of bench-side replicas on copies of each device's
+terminal voltages (the extracted core keeps its net names but not its device
+names), worst over bias_scale 0.8, 1.0 and 1.2.
 
 The offset bench finds the comparator's flip by a successive approximation of
 the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
 figure is within 0.25 nA. The untrimmed offset is the found code times the DAC
-unit plus the signed trimmed flip. Runs that did not finish stopped with a time
-step too small on d1 (offset at ss_cold samples 4 and 9, drift sample 5).
-
-The ss_cold gaps are ngspice failing to find the channel's operating point
-there (doc/failures/simulation-operating-point.md). The channel itself powers
-up and works at ss_cold, as the channel, calrange and startup rows show.
+unit plus the signed trimmed flip. Five of its 30 runs (tt sample 3, ss_cold
+samples 2, 6 and 9, ff_hot sample 5) and three of the five drift runs stop
+with a time step too small a few ns into a clock edge. The attempts to clear
+this are in doc/failures/offset-clock-edge-timestep.md, and the two offset rows
+stay pending.
 
 ## Set-up and use
 
 The project needs ngspice (with d_cosim and Icarus support), xschem, Icarus
-Verilog, Yosys, Python 3, the IHP SG13G2 PDK under PDK_ROOT, and the sign-off
+Verilog, Yosys, Magic, Python 3 with the klayout module, the IHP SG13G2 PDK
+under PDK_ROOT, and the sign-off
 command `signoff`, which judges every row of the specification. Only a run of
 `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI
@@ -82,20 +101,22 @@ build. On a fresh machine these two commands do all the set-up:
 
 CPU time of each bench's run at tt, one ngspice thread, taken from its run
 folder's file times in the same CI run, with eight runs at a time on eight
-cores: ac 27 s, calrange 11 s, channel 167 s, cm 66 s for each bias_scale,
-cmloop 26 s, noise 16 s, startup 65 s, supply 78 s, offset 94 s and drift
-158 s for each sample. The mismatch benches repeat their run for every sample
-(10 at each of three corners for offset, 10 at tt for ac, 5 at tt for drift).
-The whole CI run took 1122 s of wall time and 6989 s of CPU time (user and
-system) on 8 cores. A second CI run, on commit 1c1d4c0, gave exactly the same
-figures and took 1433 s of wall time and 9205 s of CPU time, with every bench
-10 to 50% slower on the same work.
+cores: ac 55 s, boostloop 37 s, calrange 16 s, channel 201 s, cm 30 s for each
+bias_scale, cmloop 48 s, noise 23 s, opmargin 30 to 35 s for each bias_scale,
+startup 47 s, supply 60 s, offset 115 to 145 s and drift 110 to 149 s for each
+sample, and the core bench of cromag_core.toml 4 to 9 s for each sample. The
+mismatch benches repeat their run for every sample (10 at each of three
+corners for offset and the core bench, 10 at tt for ac, 5 at tt for drift). The
+benches that need a DC solution take it from a 60 us power-up inside the same
+ngspice run (optran), which is most of their time. The whole CI run took 902 s
+of wall time and 6824 s of CPU time (user and system) on 8 cores.
 
 | command | does |
 |---|---|
 | `make` | netlists the schematics, compiles the search logic, draws the core's layout into build/layout |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make layout` | only the core's layout (Magic), build/layout/cromag_core.gds |
+| `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
 
@@ -107,7 +128,8 @@ figures and took 1433 s of wall time and 9205 s of CPU time, with every bench
 | cells/ | the top netlist cromag.spice and the sensor bench model magfet.spice |
 | benches/ | ngspice decks and the Python measurement scripts they call |
 | rtl/, tb/ | the search logic, its Icarus testbench and co-simulation wrapper |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the core's Magic script, the EXTBlock step and the PNG renderer |
+| signoff/ | the channel's and the drawn core's configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings |
-| tests/ | pytest cases, with their inputs in tests/cases |
-| doc/ | cells and bias interfaces, design review, design-failure notes |
+| tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | datasheet, cells and bias interfaces, layout, design review, corner crossings, design-failure notes |

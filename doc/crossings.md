@@ -6,7 +6,7 @@ also asks for one run of each block's shortest bench at the crossings its
 ranges allow before the corners count as closed. These are slow at 85 C, fast
 at -20 C, fast and hot at 1.08 V, the skewed processes sf and fs, and each
 resistor and capacitor corner set against the opposite transistor corner. The
-benches are cm, calrange, startup and opmargin, and the crossings are:
+benches are cm, calrange, startup, opmargin and boostloop, and the crossings are:
 
 | crossing | process | vdd | temp | res, cap, hbt |
 |---|---|---|---|---|
@@ -20,90 +20,67 @@ benches are cm, calrange, startup and opmargin, and the crossings are:
 
 ## How the runs were made
 
-The runs were made on 2026-12-20 at commit aa04640, after a `make all` that
-had nothing to rebuild. Each bench was run once at each crossing with
+The runs were made on 2026-12-21 with `make -j4 crossings` at commit 23f8c0b,
+in the working tree with the Makefile change that adds boostloop to the
+crossing benches and runs opmargin at every bias_scale (committed with this
+table). Each bench ran once at each crossing with
 
     signoff sim -j 1 crossings/cromag_crossings.toml BENCH --corner CROSSING
 
-and cm also got `--at bias_scale=0.8,1.0,1.2`, because the crossings
-configuration has no rows and so no `at` of its own. The four benches ran as
-four loops side by side, each going through the seven crossings in turn, so at
-most four single-threaded ngspice processes ran at once. `make -j4 crossings`
-now runs the same commands in the same way and keeps each run's folder and log
-under build/crossings/. Every figure below
-comes from the schematic netlists that xschem writes into build/netlist/ (no
-layout is drawn yet), which signoff reports as configured netlists. The bench
-decks, their includes and scripts, the netlists and the nodeset did not change
-while the runs went on.
+and cm and opmargin also got `--at bias_scale=0.8,1.0,1.2`. Four loops ran side
+by side, one bench each, so at most four single-threaded ngspice processes ran
+at once. The core is simulated from its extracted layout, the other cells from
+their schematics, as in CI. Each run's folder and log are kept under
+build/crossings/. The whole run took 10.5 minutes of wall time and 1892 s of
+CPU time (user and system).
 
 ## Results
 
-Each figure is from the run of its bench at that crossing, on the schematic.
-The cm figures are given at bias_scale 0.8 / 1.0 / 1.2. The margins are
-vds - vdsat in mV, where a negative margin means a device out of saturation.
-opmargin has no locked limit.
+The cm and opmargin figures are given at bias_scale 0.8 / 1.0 / 1.2. The
+margins are vds - vdss in mV of bench-side replicas, where a negative margin
+means a device out of saturation. The opmargin rows of the sign-off apply at
+tt, ss_cold and ff_hot only; here they are read against the same bounds.
 
-| crossing | vcm_error (mV) | share_min (uA) | pos (uA) | neg (uA) | settle (us) | sensor margin | buffer margin | tail margin | tail cascode margin | tail (V) | d1 (V) | out (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| limit | at most 30 | at least 0.1 | at least 0.9 | at least 0.9 | at most 50 | | | | | | | |
-| ss_hot | 1.79 / 3.66 / 6.91 | 0.446 / 0.598 / 0.761 | 1.045 | 1.045 | 13.0 | 67.0 | 66.4 | 2.7 | 13.7 | 0.300 | 0.552 | 0.746 |
-| ff_cold | 2.09 / 1.33 / 0.51 | 0.447 / 0.561 / 0.680 | 1.063 | 1.063 | 11.0 | 120.3 | 60.0 | 112.0 | 24.0 | 0.345 | 0.599 | 0.751 |
-| ff_hot_low | 2.19 / 6.78 / 18.20 | 0.473 / 0.612 / 0.760 | 1.092 | 1.092 | 12.5 | 0.6 | 118.2 | 25.5 | -0.3 | 0.311 | 0.497 | 0.743 |
-| sf | 0.53 / 0.66 / 2.00 | 0.438 / 0.565 / 0.700 | 1.045 | 1.045 | 11.7 | 117.3 | 61.8 | 39.0 | 25.6 | 0.307 | 0.579 | 0.749 |
-| fs | 0.71 / 0.42 / 1.64 | 0.440 / 0.570 / 0.707 | 1.045 | 1.045 | 11.7 | 80.8 | 118.0 | 28.4 | 16.1 | 0.287 | 0.523 | 0.750 |
-| ss_res_bcs | 0.43 / 1.44 / 2.54 | 0.449 / 0.587 / 0.731 | 1.026 | 1.026 | 11.7 | failed | failed | failed | failed | failed | failed | failed |
-| ff_res_wcs | 1.62 / 0.22 / 1.38 | 0.453 / 0.580 / 0.715 | 1.108 | 1.108 | 12.1 | 5.6 | 79.1 | 57.4 | 8.8 | 0.352 | 0.543 | 0.750 |
+| crossing | vcm_error (mV) | share_min (uA) | pos, neg (uA) | settle (us) | booster PM (deg) |
+|---|---|---|---|---|---|
+| limit | at most 30 | at least 0.1 | at least 0.9 | at most 50 | at least 55 |
+| ss_hot | 1.78 / 3.66 / 6.91 | 0.433 / 0.589 / 0.755 | 1.049 | 13.0 | 69.3 |
+| ff_cold | 2.09 / 1.34 / 0.52 | 0.443 / 0.556 / 0.673 | 1.061 | 10.9 | 66.4 |
+| ff_hot_low | 2.20 / 6.80 / 18.39 | 0.469 / 0.609 / 0.761 | 1.085 | 12.5 | 68.5 |
+| sf | 0.52 / 0.66 / 1.99 | 0.435 / 0.560 / 0.694 | 1.046 | 11.7 | 67.9 |
+| fs | 0.70 / 0.43 / 1.64 | 0.436 / 0.565 / 0.702 | 1.046 | 11.7 | 67.8 |
+| ss_res_bcs | 0.41 / 1.43 / 2.52 | 0.433 / 0.572 / 0.717 | 1.028 | 11.7 | 68.0 |
+| ff_res_wcs | 1.61 / 0.22 / 1.36 | 0.453 / 0.578 / 0.711 | 1.098 | 12.1 | 68.4 |
 
-Every figure with a limit meets it. The smallest share is always at
-bias_scale 0.8, and the largest common-mode error is 18.2 mV at ff_hot_low
-with bias_scale 1.2. At that point both cm transients settle to the same
-0.732 V, so it is a static shortfall of the common-mode loop and not a slow
-settling.
+| crossing | sensor | tail | cancellation | buffer | output sink | d1 (V) |
+|---|---|---|---|---|---|---|
+| bound | at least 50 | at least 0 | at least 0 | at least 0 | at least 0 | |
+| ss_hot | 56.3 / 55.8 / 55.2 | **-14.3 / -8.1 / -1.1** | 35.7 / **-12.5 / -88.1** | 102.9 / 73.8 / 43.9 | 121.6 / 157.4 / 193.9 | 0.518 / 0.545 / 0.571 |
+| ff_cold | 50.5 / 51.0 / 51.3 | 25.8 / 33.0 / 40.1 | 33.3 / 51.8 / 70.4 | 127.3 / 129.9 / 129.0 | 102.8 / 97.6 / 96.0 | 0.532 / 0.529 / 0.529 |
+| ff_hot_low | 51.5 / 51.0 / 50.5 | 8.1 / 13.8 / 20.6 | 40.3 / **-29.0 / -105.5** | 95.0 / 64.1 / 26.0 | 127.4 / 158.8 / 188.0 | 0.525 / 0.551 / 0.577 |
+| sf | 56.2 / 56.2 / 56.1 | 27.6 / 28.0 / 31.9 | 34.7 / 55.6 / 76.3 | 143.8 / 122.4 / 98.6 | 83.3 / 104.8 / 129.2 | 0.499 / 0.519 / 0.541 |
+| fs | 53.1 / 53.1 / 53.0 | 13.3 / 17.7 / 23.6 | 34.9 / 55.8 / 76.5 | 169.1 / 144.4 / 119.1 | 58.2 / 84.0 / 110.6 | 0.473 / 0.497 / 0.521 |
+| ss_res_bcs | 52.7 / 52.7 / 52.6 | **-2.7** / 2.3 / 8.1 | 30.8 / 49.2 / 67.3 | 242.7 / 219.4 / 196.2 | 92.7 / 118.3 / 144.1 | 0.415 / 0.437 / 0.459 |
+| ff_res_wcs | 59.0 / 58.9 / 58.7 | 16.8 / 25.0 / 33.0 | 42.4 / 65.9 / 63.8 | 45.8 / 23.6 / **-2.4** | 56.2 / 78.3 / 104.4 | 0.578 / 0.598 / 0.622 |
 
-## Failures and margins near zero
+Every locked limit holds at every crossing: the common mode, the share, the
+calibration range, the start-up and the booster loops. Every opmargin run now
+finds its operating point, ss_res_bcs included.
 
-- opmargin at ss_res_bcs gave no figures. ngspice found no operating point.
-  Dynamic gmin stepping, true gmin stepping and source stepping all failed,
-  and the log shows `Error: Transient op failed, timestep too small`,
-  `Error: The operating point could not be simulated successfully` and
-  `doAnalyses: OP:  Timestep too small; trouble with node "d1"`. Every node
-  not held by a source is nan, so the margins print as -NAN and the node
-  voltages as nothing. The likely cause, not confirmed, is the DC convergence
-  problem that the design-failure note "Channel operating point at ss_cold"
-  describes, whose root cause is still not known. A scratch copy of the same deck with wcs
-  passives, which is ss_cold, fails in the same way. opmargin is used by no
-  row of the sign-off configuration, so it had not been run at ss_cold before.
-  The channel itself has a working state at this crossing, as calrange,
-  startup and cm (whose outputs are held by .ic while the operating point is
-  found) all ran there. A scratch power-up transient of the same deck at
-  ss_res_bcs (supply ramped over 10 us, 60 us in all, schematic) ended with
-  margins of 179 mV on the sensor, 93 mV on the buffers, 11.7 mV on the tail
-  and 31 mV on the tail cascode, with tail at 0.251 V, d1 at 0.564 V and the
-  outputs at 0.749 V. Those are scratch figures and not the bench's own.
-- opmargin at ff_hot_low puts the tail cascode 0.26 mV into triode
-  (margin -0.26 mV), and the sensor halves have only 0.58 mV of margin. The
-  sensor margin at ff_res_wcs (5.6 mV) and the tail margin at ss_hot (2.7 mV)
-  are also close to the edge. Whether the 18.2 mV common-mode error at
-  ff_hot_low with bias_scale 1.2 comes from the same lack of headroom was not
-  checked.
+## Misses
 
-## CPU time
+The input stack's headroom is closed at the low supply when it is hot, and at
+the passive corners set against the process:
 
-CPU time is user plus system time of each `signoff sim`, in seconds, with
-ngspice on one thread. The cm figure covers its three bias_scale runs.
+- At 1.08 V and 85 C (ss_hot, ff_hot_low) the Ibp and Ibn cascodes leave
+  saturation once the sensor bias is nominal or above (down to -88 mV at ss_hot
+  and -106 mV at ff_hot_low with bias_scale 1.2). d1 rises with the sensor
+  bias (0.52 to 0.58 V), while the PMOS stack above it (0.2 V of degeneration,
+  unit and cascode) has only vdd less d1 to work in. At ss_hot the tail cascode
+  is also out of saturation (-14.3 mV at bias_scale 0.8).
+- At ss_res_bcs with the bias 20% low the tail is 2.7 mV into triode.
+- At ff_res_wcs with the bias 20% high the buffers are 2.4 mV into triode.
 
-| crossing | cm | calrange | startup | opmargin |
-|---|---|---|---|---|
-| ss_hot | 219.9 | 16.0 | 52.4 | 10.7 |
-| ff_cold | 250.8 | 14.0 | 52.6 | 10.7 |
-| ff_hot_low | 178.1 | 14.3 | 59.5 | 7.3 |
-| sf | 216.0 | 16.8 | 54.4 | 9.6 |
-| fs | 205.9 | 13.6 | 57.2 | 10.1 |
-| ss_res_bcs | 250.6 | 14.1 | 54.9 | 157.1 |
-| ff_res_wcs | 304.2 | 15.2 | 55.4 | 9.9 |
-| total | 1625.5 | 104.1 | 386.4 | 215.3 |
-
-The 28 `signoff sim` runs took 2331 s of CPU time and 27 minutes of wall
-time, which the cm loop set. The machine was shared with other simulations,
-so wall time is only a rough guide. The two scratch runs (142 s and 15 s)
-are not included.
+None of these is mended yet. Each is listed in signoff/pending under a
+crossing key. The sign-off corners tt, ss_cold and ff_hot meet every opmargin
+row (see the README).
