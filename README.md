@@ -110,6 +110,9 @@ corners for offset and the core bench, 10 at tt for ac, 5 at tt for drift). The
 benches that need a DC solution take it from a 60 us power-up inside the same
 ngspice run (optran), which is most of their time. The whole CI run took 902 s
 of wall time and 6824 s of CPU time (user and system) on 8 cores.
+A second CI run, on commit 1006687 (documents and the pending list's
+crossing lines changed), gave the same table for both configurations and took
+1160 s of wall time and 8623 s of CPU time.
 
 | command | does |
 |---|---|
