@@ -12,10 +12,7 @@
 * each step halfway between a falling and a rising clock edge
 iin 0 fin pwl(0 0 152.5u 0 152.55u 0.5u 182.5u 0.5u 182.55u -0.5u)
 
-* DAC unit: 64 units on the DACs' own bias, drain at the outputs' common mode
-egate_unit unit_gate 0 xdut.vbdac 0 1
-xunit_replica unit_drain unit_gate vdd vdd sg13_lv_pmos w=32u l=4u ng=64 m=1
-vunit_replica unit_drain 0 0.75
+.include benches/dac_unit.inc
 
 .control
 set num_threads=1

@@ -34,9 +34,11 @@ code (code_n 46) as without the caps.
 A side note from the same decks: at reltol 1e-3 the comparator alone decided
 0.2 mV inputs of alternating sign wrongly or not at all, while at 1e-5 every
 size above resolved them. ngspice's default tolerance is coarser than the
-smallest input the search sees, so a bench that judges decisions of a few
-hundred microvolts needs reltol of 1e-4 or finer.
+smallest input the search sees. In the whole channel the offset bench still
+gave the same codes and flips at 1e-3 as at 1e-4 on the samples compared (see
+the note on offset runs that stop at a clock edge), so it keeps 1e-3, but a
+bench of the comparator alone needs 1e-4 or finer.
 
-Figures: a scratch deck with the comparator alone, each input fed from
+Figures: a scratch deck with the comparator's schematic alone, each input fed from
 0.75 V through 200 kOhm with 1 pF, clocked at 100 kHz, at mos_tt 27 C 1.2 V
 and mos_ss -20 C 1.08 V, no mismatch.
