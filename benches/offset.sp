@@ -6,8 +6,6 @@
 
 * A relative tolerance of 1e-3 halves the time points of these long runs. At
 * ss_cold, samples 3 and 9 gave the same codes and flips as with 1e-4, to 1 pA.
-* Some samples stop with a time step too small at a clock edge under either
-* tolerance (see the design-failure notes).
 .options reltol=1e-3
 
 .include benches/dac_unit.inc

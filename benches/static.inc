@@ -2,8 +2,8 @@
 * clock_running gives the 100 kHz comparator clock; otherwise it is held low
 .param code_p=0 code_n=0 clock_running=0
 
-vclk clk_source 0 pulse(0 {vdd*clock_running} 5u 20n 20n 4.98u 10u)
-rclk clk_source clk 1k
+.param clock_high={vdd*clock_running}
+.include benches/clock.inc
 vcodep6 code_p6_level 0 {vdd*(floor(code_p/64) - 2*floor(code_p/128))}
 rcodep6 code_p6_level code_p6 1k
 vcodep5 code_p5_level 0 {vdd*(floor(code_p/32) - 2*floor(code_p/64))}

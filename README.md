@@ -79,11 +79,11 @@ names), worst over bias_scale 0.8, 1.0 and 1.2.
 The offset bench finds the comparator's flip by a successive approximation of
 the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
 figure is within 0.25 nA. The untrimmed offset is the found code times the DAC
-unit plus the signed trimmed flip. Five of its 30 runs (tt sample 3, ss_cold
-samples 2, 6 and 9, ff_hot sample 5) and three of the five drift runs stop
-with a time step too small a few ns into a clock edge. The attempts to clear
-this are in doc/failures/offset-clock-edge-timestep.md, and the two offset rows
-stay pending.
+unit plus the signed trimmed flip. Some offset and drift runs used to stop with
+a time step too small a few ns into a clock edge. The clock's edges are now
+built from 2 ns segments, and all 30 offset runs and all five drift runs
+complete (design-failure note on the offset runs that stopped at a clock
+edge).
 
 ## Set-up and use
 

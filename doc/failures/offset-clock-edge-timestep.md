@@ -1,16 +1,51 @@
-# Offset runs that stop at a clock edge
+# Offset runs that stopped at a clock edge
 
 With the drawn core's extraction in the channel, the offset bench's long
 transient (search, then nine flip decisions, 221 us) stopped with "Timestep too
-small" in some mismatch samples. Every stop falls a few ns into a clock edge,
-about 30% of the way through it, which is where the comparator's first clock
-inverter starts to conduct. Most runs name no node, and a few name d1. The
-failures move from sample to sample with any small change of the netlist or of
-the solver settings, so they are numerical and not a state of the circuit: the
-same samples complete under other settings with the same codes and flips.
+small" in some mismatch samples, and so did three of the five drift runs. Every
+stop fell 6 ns into a clock edge, mostly a quiet falling edge, and most named
+no node.
 
-Attempts, each over the 30 runs of the bench (tt, ss_cold and ff_hot, samples 1
-to 10, extracted core) unless a sample is named:
+## Cause
+
+After the breakpoint at the start of an edge, ngspice takes 2 ns and then 4 ns,
+and its next try is an 8 ns step. In that step the comparator's first clock
+inverter switches, and with it the precharge and kick nets. The 8 ns step fails
+to converge, and every shorter retry from there fails as well, down to the
+smallest step. We did not find the reason for the failed retries inside
+ngspice. These runs showed that the step across the edge is what matters:
+
+| run on ss_cold sample 6 (stops at 150.006 us) | result |
+|---|---|
+| the bench as it was | stops at 150.006 us |
+| logic bridge threshold at 0.3 and at 0.8 of vdd | stops at 150.006 us |
+| logic bridge delays 1 ps and 100 ns | stops at 150.006 us |
+| XSPICE input limiting off (convstep and convabsstep 100) | stops at 150.006 us |
+| Newton limit itl4 of 100 | stops at 150.006 us |
+| clock edge as ten 2 ns segments | completes |
+
+The first five leave the analog run unchanged up to the edge, and the stop
+does not move, so neither the co-simulated logic nor its bridges take part. A
+10 s copy of the state at 149.95 us with the logic replaced by fixed codes
+stopped in the same way 8 ns into the edge.
+
+## Fix
+
+benches/clock.inc builds each 20 ns edge from ten 2 ns segments of a repeating
+PWL source. Each corner is a breakpoint, so no step spans more than 2 ns of an
+edge. The waveform is that of the pulse source it replaces, to 2 pV. The
+search, offset, drift, supply and start-up benches share it.
+
+With it, all 30 offset runs (tt, ss_cold and ff_hot, samples 1 to 10) and all
+five drift runs complete, at 128 to 141 s of CPU for an offset run at tt
+(`signoff sim -j 8 signoff/cromag.toml offset --corner tt,ss_cold,ff_hot` and
+`signoff sim -j 8 signoff/cromag.toml drift --corner tt` on the extracted
+core).
+
+## Earlier attempts
+
+Each over the 30 runs of the bench (tt, ss_cold and ff_hot, samples 1 to 10,
+extracted core) unless a sample is named:
 
 | attempt | runs that stopped | CPU a run |
 |---|---|---|
@@ -23,20 +58,6 @@ to 10, extracted core) unless a sample is named:
 | reltol 1e-4, gear, all 30 runs | 4 of 30, all at ss_cold | about 190 s |
 | ngspice's maxord=1 | ngspice crashed (heap corruption) on the first sample | |
 
-The comparator's wire loads are kept, because the schematic should carry
-estimated wire loads anyway, and the edges stay at 20 ns. No setting made every
-run complete, and a tighter tolerance costs 1.7 times the CPU without fewer
-stops, so the bench keeps reltol 1e-3. At ss_cold, samples 3 and 9 gave the same
-codes and the same flip to 1 pA at 1e-3 and at 1e-4, so the runs that complete
-are not made less accurate by it. Single-sample copies of one stopping run
-(ss_cold sample 7, which stops 6 ns into the falling edge at 20 us, before the
-search starts) completed when any one of these was changed: the comparator's
-neutralisation capacitors removed, its wire loads removed, or the schematic
-core in place of the extracted one. A larger Newton iteration limit (itl4 of 40
-or 100) did not help. So the stop is sensitive to the smallest change of the
-netlist, and its cause inside the solver is not found. The offset rows whose
-runs stop stay in signoff/pending.
-
-Runs: `signoff sim -j 7 --out build/lead/NAME` on copies of the deck and the
-configuration that differ only in the line named, and single-sample copies of
-the run folders for the three-sample rows.
+Slower edges did not help, because the step still grew to several ns inside
+the edge. The bench keeps reltol 1e-3. At ss_cold, samples 3 and 9 gave the
+same codes and the same flip to 1 pA at 1e-3 and at 1e-4.
