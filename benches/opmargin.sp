@@ -17,14 +17,14 @@ edrain_tail_cascode tail_cascode_drain 0 tail 0 1
 xtail_cascode_replica tail_cascode_drain tail_cascode_gate tail_drain 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 
 egate_ibp ibp_gate 0 xdut.xcore.vbp 0 1
-xrdeg_ibp vdd ibp_source 0 rppd w=0.5e-6 l=20e-6 m=1 b=24
+xrdeg_ibp vdd ibp_source 0 rppd w=0.5e-6 l=20e-6 m=1 b=10
 edrain_ibp ibp_drain 0 xdut.xcore.ibp_mid 0 1
 xibp_replica ibp_drain ibp_gate ibp_source vdd sg13_lv_pmos w=6u l=6u ng=1 m=1
 egate_ibp_cascode ibp_cascode_gate 0 xdut.vcp 0 1
 edrain_ibp_cascode ibp_cascode_drain 0 d1 0 1
 xibp_cascode_replica ibp_cascode_drain ibp_cascode_gate ibp_drain vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
 
-xrdeg_ibn vdd ibn_source 0 rppd w=0.5e-6 l=20e-6 m=1 b=24
+xrdeg_ibn vdd ibn_source 0 rppd w=0.5e-6 l=20e-6 m=1 b=10
 edrain_ibn ibn_drain 0 xdut.xcore.ibn_mid 0 1
 xibn_replica ibn_drain ibp_gate ibn_source vdd sg13_lv_pmos w=6u l=6u ng=1 m=1
 edrain_ibn_cascode ibn_cascode_drain 0 d2 0 1

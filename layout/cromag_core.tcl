@@ -130,15 +130,18 @@ device n_boost sg13_lv_nmos [dict merge $boost_size {topc 0 botc 1 viagate 0 dop
 device p_load sg13_lv_pmos [dict merge $load_size {topc 1 botc 0 viagate 0 doports 0}]
 device c_compensation cap_cmim [dict merge $ccomp_size {guard 0 doports 0}]
 
-# Degeneration resistor, 25 fingers. The generator's l includes a finger's two
+# Degeneration resistor, 11 fingers 0.98 um apart, with its end contacts
+# res_reach either side of its centre. The generator's l includes a finger's two
 # bends, so 21 um gives straight runs of 20 um, the schematic's l. The snake
 # generator leaves out the poly between the last finger and its end contact,
 # so it is painted here.
 set res_length 21.0
+set res_fingers 11
+set res_reach [expr {($res_fingers - 1) * 0.98 / 2}]
 set res_end [expr {$res_length / 2 + 0.48}]
 set res_half [expr {$res_length / 2 + 0.63}]
-device r_degeneration rppd [list w 0.5 l $res_length nx 25 snake 1 bar 0 guard 0 doports 0] \
-    [list rect poly 11.51 [expr {$res_length / 2 + 0.2}] 12.01 $res_end]
+device r_degeneration rppd [list w 0.5 l $res_length nx $res_fingers snake 1 bar 0 guard 0 doports 0] \
+    [list rect poly [expr {$res_reach - 0.25}] [expr {$res_length / 2 + 0.2}] [expr {$res_reach + 0.25}] $res_end]
 
 load cromag_core
 box values 0 0 0 0
@@ -264,23 +267,25 @@ foreach units $pmos_rows {
         set x [expr {$pmos_x0 + $pmos_pitch * $column}]
         set xm [expr {$x + 8.57}]
         set xpc [expr {$x + 3.17}]
-        place r_degeneration $x $yr
+        set xtop [expr {$x + 11.76}]
+        set xbottom [expr {$xtop - 2 * $res_reach}]
+        place r_degeneration [expr {$xtop - $res_reach}] $yr
         place p_mirror $xm $ymn
         place p_cascode $xpc $ypc
         wire m2 [expr {$xpc + 0.69}] $ymn [expr {$xm - 3.19}] $ymn
         if {$group eq "-"} {
             # dummy: resistor ends on the substrate ring, transistors on vdd
-            wire m2 [expr {$x - 11.76}] [expr {$yr - $res_end}] [expr {$x - 11.76}] [expr {$yr - $ring_p}]
-            via 1 [expr {$x - 11.76}] [expr {$yr - $ring_p}]
-            wire m2 [expr {$x + 11.76}] [expr {$yr + $res_end}] [expr {$x + 11.76}] [expr {$yr + $ring_p}]
-            via 1 [expr {$x + 11.76}] [expr {$yr + $ring_p}]
+            wire m2 $xbottom [expr {$yr - $res_end}] $xbottom [expr {$yr - $ring_p}]
+            via 1 $xbottom [expr {$yr - $ring_p}]
+            wire m2 $xtop [expr {$yr + $res_end}] $xtop [expr {$yr + $ring_p}]
+            via 1 $xtop [expr {$yr + $ring_p}]
             rect m1 [expr {$xm - 3.34}] [expr {$yr + $ring_n}] [expr {$xm + 3.34}] [expr {$ymn - 2.83}]
             rect m1 [expr {$xpc - 0.84}] [expr {$ypc + 4.83}] [expr {$xpc + 0.84}] [expr {$ypc + 5.205}]
         } else {
-            # resistor from vdd to the mirror source
-            wire m2 [expr {$x - 11.76}] [expr {$yr - $res_end}] [expr {$x - 11.76}] [dict get $bus_y vdd]
-            via 2 [expr {$x - 11.76}] [dict get $bus_y vdd]
-            wire m2 [expr {$x + 11.76}] [expr {$yr + $res_end}] [expr {$x + 11.76}] [expr {$ymn - 2.875}]
+            # resistor from vdd to the mirror source, whose contact is over xtop
+            wire m2 $xbottom [expr {$yr - $res_end}] $xbottom [dict get $bus_y vdd]
+            via 2 $xbottom [dict get $bus_y vdd]
+            wire m2 $xtop [expr {$yr + $res_end}] $xtop [expr {$ymn - 2.875}]
 
             # gates up to vbp and vcp, drain to the mid bus, cascode drain out
             via 1 $xm [expr {$ymn - 3.125}]

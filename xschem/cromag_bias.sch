@@ -29,26 +29,57 @@ C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 T {core unit without cascode, so vcn can rise from zero} 60 20 0 0 0.2 0.2 {}
 T {vcn} 360 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MVCNP l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MVCNP l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=vcn_high}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
-T {0.7 of a unit current, forces MVCNB to the edge of saturation} 460 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RVCNH w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
+T {0.6 of the pref current, about 0.8 of a unit. MVCNB stays in triode, where its drain moves little with vdd} 460 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RVCNH w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l13 lab=vcn_high}
 C {lab_pin.sym} 400 -270 0 0 {name=l14 lab=vcn}
-T {85k, sets the tail cascode margin} 440 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MVCN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vcn}
-C {lab_pin.sym} 380 0 0 0 {name=l16 lab=vcn}
-C {lab_pin.sym} 420 30 0 1 {name=l17 lab=vcn_low}
-C {lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
-T {core cascode unit, diode} 460 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RVCN w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l19 lab=vcn_low}
-C {lab_pin.sym} 400 330 0 0 {name=l20 lab=vcn_edge}
-T {117k, mirror bottom margin above the edge, the rest of the tail's headroom goes to its cascodes} 440 280 0 0 0.2 0.2 {}
+T {42k, sets the tail cascode margin with the followers} 440 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MVCN7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -90 0 1 {name=l137 lab=vcn}
+C {lab_pin.sym} 380 -60 0 0 {name=l138 lab=vcn}
+C {lab_pin.sym} 420 -30 0 1 {name=l139 lab=vcn_stack7}
+C {lab_pin.sym} 420 -60 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 0 {name=MVCN6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -10 0 1 {name=l141 lab=vcn_stack7}
+C {lab_pin.sym} 380 20 0 0 {name=l142 lab=vcn}
+C {lab_pin.sym} 420 50 0 1 {name=l143 lab=vcn_stack6}
+C {lab_pin.sym} 420 20 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MVCN5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l145 lab=vcn_stack6}
+C {lab_pin.sym} 380 100 0 0 {name=l146 lab=vcn}
+C {lab_pin.sym} 420 130 0 1 {name=l147 lab=vcn_stack5}
+C {lab_pin.sym} 420 100 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=MVCN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 150 0 1 {name=l149 lab=vcn_stack5}
+C {lab_pin.sym} 380 180 0 0 {name=l150 lab=vcn}
+C {lab_pin.sym} 420 210 0 1 {name=l151 lab=vcn_stack4}
+C {lab_pin.sym} 420 180 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MVCN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l153 lab=vcn_stack4}
+C {lab_pin.sym} 380 260 0 0 {name=l154 lab=vcn}
+C {lab_pin.sym} 420 290 0 1 {name=l155 lab=vcn_stack3}
+C {lab_pin.sym} 420 260 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 340 0 0 {name=MVCN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 310 0 1 {name=l157 lab=vcn_stack3}
+C {lab_pin.sym} 380 340 0 0 {name=l158 lab=vcn}
+C {lab_pin.sym} 420 370 0 1 {name=l159 lab=vcn_stack2}
+C {lab_pin.sym} 420 340 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MVCN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 390 0 1 {name=l161 lab=vcn_stack2}
+C {lab_pin.sym} 380 420 0 0 {name=l162 lab=vcn}
+C {lab_pin.sym} 420 450 0 1 {name=l163 lab=vcn_stack1}
+C {lab_pin.sym} 420 420 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MVCN0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l165 lab=vcn_stack1}
+C {lab_pin.sym} 380 500 0 0 {name=l166 lab=vcn}
+C {lab_pin.sym} 420 530 0 1 {name=l167 lab=vcn_edge}
+C {lab_pin.sym} 420 500 0 1 {name=l168 lab=vss}
+T {eight core cascode units in series, diode. At eight times the tail cascodes' density their Vgs lifts tail_mid by a few kT/q, which tracks the mirror units' vdsat over temperature and bias} 520 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MVCNB l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l21 lab=vcn_edge}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=vbn}
@@ -56,7 +87,7 @@ C {lab_pin.sym} 420 630 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l24 lab=vss}
 T {core mirror unit, runs at its triode edge} 460 620 0 0 0.2 0.2 {}
 T {vcp} 760 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=RVBP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=RVBP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 800 -930 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 800 -870 0 0 {name=l26 lab=vbp_source}
 T {core degeneration unit} 840 -920 0 0 0.2 0.2 {}
@@ -66,10 +97,10 @@ C {lab_pin.sym} 780 -600 0 0 {name=l28 lab=vbp_replica}
 C {lab_pin.sym} 820 -570 0 1 {name=l29 lab=vbp_replica}
 C {lab_pin.sym} 820 -600 0 1 {name=l30 lab=vdd}
 T {core PMOS unit, diode, copies vbp} 860 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVCP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVCP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=17 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l31 lab=vbp_replica}
 C {lab_pin.sym} 800 -270 0 0 {name=l32 lab=vcp}
-T {213k, 0.13 V below vbp gives the PMOS units their drain margin} 840 -320 0 0 0.2 0.2 {}
+T {192k, 0.12 V below vbp gives the PMOS units their drain margin} 840 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MVCPC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=vcp}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=vcn}
@@ -95,12 +126,12 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=vgsen}
 C {lab_pin.sym} 1220 -270 0 1 {name=l47 lab=tail_replica}
 C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=vss}
 T {sensor length and current density, 1/16 of a half} 1260 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MFOLLOW[5:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MFOLLOW[11:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1580 -300 0 0 {name=l50 lab=vcn_high}
 C {lab_pin.sym} 1620 -270 0 1 {name=l51 lab=tail_replica}
 C {lab_pin.sym} 1620 -300 0 1 {name=l52 lab=vss}
-T {6 cascode units at a third of the tail cascodes' density lift the tail most when hot, where the tail cascodes' vdsat is largest} 1660 -280 0 0 0.2 0.2 {}
+T {12 cascode units at a sixth of the tail cascodes' density lift the tail most when hot, where the tail cascodes' vdsat is largest} 1660 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTAILRC[2:0] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=tail_replica}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=vcn}

@@ -61,10 +61,10 @@ C {lab_pin.sym} 820 430 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l26 lab=vss}
 T {33 units, the 20 uA sensor tail plus both boosters} 860 420 0 0 0.2 0.2 {}
 T {PMOS cancellation mirror} -60 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RDIODE[4:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RDIODE[4:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 0 -770 0 0 {name=l28 lab=diode_source[4:0]}
-T {266k, 0.17 V at 0.625 uA cuts unit flicker and mismatch} 40 -820 0 0 0.2 0.2 {}
+T {117k, 73 mV at 0.625 uA, still cuts unit flicker and mismatch and leaves the cascode room at 1.08 V} 40 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MDIODE[4:0] l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l29 lab=diode_source[4:0]}
 C {lab_pin.sym} -20 -500 0 0 {name=l30 lab=vbp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=vcp}
 C {lab_pin.sym} 20 -170 0 1 {name=l35 lab=vbp}
 C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=vdd}
 T {wide cascode, low vdsat} 60 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -800 0 0 {name=RIBP[14:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/rppd.sym} 400 -800 0 0 {name=RIBP[14:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 400 -830 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 400 -770 0 0 {name=l38 lab=ibp_source[14:0]}
 T {same degeneration as the diode} 440 -820 0 0 0.2 0.2 {}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=l44 lab=vcp}
 C {lab_pin.sym} 420 -170 0 1 {name=l45 lab=d1}
 C {lab_pin.sym} 420 -200 0 1 {name=l46 lab=vdd}
 T {wide cascode, low vdsat} 460 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -800 0 0 {name=RIBN[14:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/rppd.sym} 800 -800 0 0 {name=RIBN[14:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 800 -830 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 800 -770 0 0 {name=l48 lab=ibn_source[14:0]}
 T {same degeneration as the diode} 840 -820 0 0 0.2 0.2 {}

@@ -34,13 +34,25 @@ by width or by parallel units.
 | net | made by | reference device in cromag_bias | current |
 |---|---|---|---|
 | vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn | 2.5 uA (ibias) |
-| vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks, 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | |
-| vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode | |
+| vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks: eight cascode units in series, diode-connected, on a mirror unit held in triode by 0.8 of a unit current; 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | 0.5 uA at tt |
+| vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode: a degenerated PMOS unit in diode connection, less the drop across 192k of rppd | 0.625 uA |
 | vbcg | cromag_bias | booster load bias: two diode-connected sg13_lv_pmos w=1u l=4u in parallel, sources at vdd | 0.625 uA, so 0.3125 uA a booster |
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
 | vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
 | vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
+
+The input stack runs from vdd through 117k of rppd (11 segments of 20u by
+0.5u, 73 mV at 0.625 uA and tt), the PMOS unit (w=6u l=6u), the PMOS cascode
+(w=10u l=1u, gate vcp), d1 or d2, the sensor half, the tail cascode (w=1u
+l=0.5u, gate vcn) and the tail unit (w=7u l=7u, gate vbn) to vss. vcn places
+the tail unit's drain at the drain of a starved mirror unit plus a few kT/q,
+the Vgs of its eight-unit stack less a tail cascode's, so it follows the
+unit's vdss over temperature and hardly moves with the bias or the resistor
+corner. 12 follower units at a sixth of the tail cascodes' density place the
+tail above it, together with the drop across the 42k RVCNH. At 1.08 V every
+device of the stack keeps 10 mV or more past its saturation edge from
+bias_scale 0.8 to 1.2.
 
 The buffers are regulated cascodes. A booster NMOS on each side senses its
 drain through sense1 or sense2 and drives the buffer's gate from a 0.3125 uA

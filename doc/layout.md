@@ -58,7 +58,7 @@ the sources of that row.
 ## PMOS mirror and degeneration
 
 The diode (D, 5 units), Ibp (P, 15) and Ibn (N, 15) units share one array of
-five rows. Each unit is a column of its rppd (266 kOhm), its 6/6 mirror device
+five rows. Each unit is a column of its rppd (117 kOhm), its 6/6 mirror device
 and its 10/1 cascode, so the resistors form an array with the same pattern and
 the same dummies as the transistors. The rows read, top row first:
 
@@ -78,13 +78,13 @@ column the resistor runs from vdd to the mirror source, the mirror drain and
 the cascode source meet on a short m2 bridge, and the cascode drain goes to
 vbp, d1 or d2.
 
-Each resistor is the generator's snake of 25 fingers, 0.5 um wide, with 'bar 0'.
+Each resistor is the generator's snake of 11 fingers, 0.5 um wide, with 'bar 0'.
 The generator's l counts a finger's two bends, so it is given 21 um, which
 makes the straight runs 20 um long as the schematic's l. Its bends are at the
 generator's 0.48 um spacing where the kit's model assumes 0.18 um, so the
-drawn resistor is about 1.6% longer than the schematic's: Magic extracts it as
-536 um of centre line, which signoff simulates as l=20.344u with b=24. The
-snake generator needs two workarounds, which the script carries with comments.
+drawn resistor is a little longer than the schematic's: signoff simulates the
+extraction as l=20.4u with b=10. The snake is placed so that its top contact
+sits under the mirror source. The snake generator needs two workarounds, which the script carries with comments.
 
 Each resistor row has a p-tap ring (the resistors' body is vss). Each PMOS row
 lies in its own n-well inside an n-tap ring, and no PMOS is more than about
@@ -133,6 +133,7 @@ output capacitors of benches/environment.inc. Its operating point is the end
 of a 60 us transient (ngspice's optran), found at the bench's own corner and
 sample. The worst samples at ss_cold and ff_hot gave 0.465 uA and 0.455 uA.
 
-The PMOS rows use less than half of each 25 um column, since the pitch is set
-by the resistors. A denser arrangement would put the mirror devices of two
+The PMOS rows use less than half of each 25 um column. The pitch was set by
+the 25-finger resistors of the first layout and was kept when they shrank to
+11 fingers. A denser arrangement would put the mirror devices of two
 resistor rows into one shared n-well row.
