@@ -20,67 +20,78 @@ benches are cm, calrange, startup, opmargin and boostloop, and the crossings are
 
 ## How the runs were made
 
-The runs were made on 2026-12-21 with `make -j4 crossings` at commit 23f8c0b,
-in the working tree with the Makefile change that adds boostloop to the
-crossing benches and runs opmargin at every bias_scale (committed with this
-table). Each bench ran once at each crossing with
+The runs were made on 2026-12-21 with `make -j4 crossings` on the design of
+commit 759c7bd. Each bench ran once at each crossing with
 
     signoff sim -j 1 crossings/cromag_crossings.toml BENCH --corner CROSSING
 
 and cm and opmargin also got `--at bias_scale=0.8,1.0,1.2`. Four loops ran side
-by side, one bench each, so at most four single-threaded ngspice processes ran
-at once. The core is simulated from its extracted layout, the other cells from
-their schematics, as in CI. Each run's folder and log are kept under
-build/crossings/. The whole run took 10.5 minutes of wall time and 1892 s of
-CPU time (user and system).
+by side, one bench each. The core is simulated from its drawn layout,
+extracted with capacitance only, and the other cells from their schematics, as
+in CI. Each run's folder and log are kept under build/crossings/. The whole
+run took 29 minutes of wall time and 4188 s of CPU time (user and system),
+while other simulations shared the machine.
 
 ## Results
 
 The cm and opmargin figures are given at bias_scale 0.8 / 1.0 / 1.2. The
 margins are vds - vdss in mV of bench-side replicas, where a negative margin
 means a device out of saturation. The opmargin rows of the sign-off apply at
-tt, ss_cold and ff_hot only; here they are read against the same bounds.
+tt, ss_cold and ff_hot only; here they are read against the same bounds, and a
+figure outside its bound is in bold.
 
 | crossing | vcm_error (mV) | share_min (uA) | pos, neg (uA) | settle (us) | booster PM (deg) |
 |---|---|---|---|---|---|
 | limit | at most 30 | at least 0.1 | at least 0.9 | at most 50 | at least 55 |
-| ss_hot | 1.78 / 3.66 / 6.91 | 0.433 / 0.589 / 0.755 | 1.049 | 13.0 | 69.3 |
-| ff_cold | 2.09 / 1.34 / 0.52 | 0.443 / 0.556 / 0.673 | 1.061 | 10.9 | 66.4 |
-| ff_hot_low | 2.20 / 6.80 / 18.39 | 0.469 / 0.609 / 0.761 | 1.085 | 12.5 | 68.5 |
-| sf | 0.52 / 0.66 / 1.99 | 0.435 / 0.560 / 0.694 | 1.046 | 11.7 | 67.9 |
-| fs | 0.70 / 0.43 / 1.64 | 0.436 / 0.565 / 0.702 | 1.046 | 11.7 | 67.8 |
-| ss_res_bcs | 0.41 / 1.43 / 2.52 | 0.433 / 0.572 / 0.717 | 1.028 | 11.7 | 68.0 |
-| ff_res_wcs | 1.61 / 0.22 / 1.36 | 0.453 / 0.578 / 0.711 | 1.098 | 12.1 | 68.4 |
+| ss_hot | 1.83 / 3.58 / 6.30 | 0.447 / 0.574 / 0.705 | 1.045 | 12.8 | 64.8 |
+| ff_cold | 2.23 / 1.46 / 0.64 | 0.410 / 0.520 / 0.634 | 1.050 | 10.5 | 59.9 |
+| ff_hot_low | 2.17 / 6.35 / 16.21 | 0.462 / 0.585 / 0.712 | 1.085 | 12.2 | 64.1 |
+| sf | 0.55 / 0.60 / 1.89 | 0.422 / 0.538 / 0.658 | 1.046 | 11.5 | 62.2 |
+| fs | 0.71 / 0.38 / 1.54 | 0.428 / 0.546 / 0.667 | 1.046 | 11.4 | 62.1 |
+| ss_res_bcs | 0.43 / 1.41 / 2.46 | 0.441 / 0.562 / 0.687 | 1.026 | 11.3 | 62.0 |
+| ff_res_wcs | 1.67 / 0.32 / 1.20 | 0.436 / 0.551 / 0.670 | 1.098 | 11.8 | 63.1 |
 
 | crossing | sensor | tail | cancellation | buffer | output sink | d1 (V) |
 |---|---|---|---|---|---|---|
 | bound | at least 50 | at least 0 | at least 0 | at least 0 | at least 0 | |
-| ss_hot | 56.3 / 55.8 / 55.2 | **-14.3 / -8.1 / -1.1** | 35.7 / **-12.5 / -88.1** | 102.9 / 73.8 / 43.9 | 121.6 / 157.4 / 193.9 | 0.518 / 0.545 / 0.571 |
-| ff_cold | 50.5 / 51.0 / 51.3 | 25.8 / 33.0 / 40.1 | 33.3 / 51.8 / 70.4 | 127.3 / 129.9 / 129.0 | 102.8 / 97.6 / 96.0 | 0.532 / 0.529 / 0.529 |
-| ff_hot_low | 51.5 / 51.0 / 50.5 | 8.1 / 13.8 / 20.6 | 40.3 / **-29.0 / -105.5** | 95.0 / 64.1 / 26.0 | 127.4 / 158.8 / 188.0 | 0.525 / 0.551 / 0.577 |
-| sf | 56.2 / 56.2 / 56.1 | 27.6 / 28.0 / 31.9 | 34.7 / 55.6 / 76.3 | 143.8 / 122.4 / 98.6 | 83.3 / 104.8 / 129.2 | 0.499 / 0.519 / 0.541 |
-| fs | 53.1 / 53.1 / 53.0 | 13.3 / 17.7 / 23.6 | 34.9 / 55.8 / 76.5 | 169.1 / 144.4 / 119.1 | 58.2 / 84.0 / 110.6 | 0.473 / 0.497 / 0.521 |
-| ss_res_bcs | 52.7 / 52.7 / 52.6 | **-2.7** / 2.3 / 8.1 | 30.8 / 49.2 / 67.3 | 242.7 / 219.4 / 196.2 | 92.7 / 118.3 / 144.1 | 0.415 / 0.437 / 0.459 |
-| ff_res_wcs | 59.0 / 58.9 / 58.7 | 16.8 / 25.0 / 33.0 | 42.4 / 65.9 / 63.8 | 45.8 / 23.6 / **-2.4** | 56.2 / 78.3 / 104.4 | 0.578 / 0.598 / 0.622 |
+| ss_hot | 54.5 / 54.3 / 54.1 | 11.8 / 12.7 / 13.7 | 25.5 / 45.7 / 22.4 | 75.7 / 55.0 / 34.4 | 149.0 / 176.5 / 202.9 | 0.544 / 0.562 / 0.579 |
+| ff_cold | 50.5 / 50.9 / 51.3 | 24.7 / 28.0 / 31.3 | 23.2 / 40.1 / 57.0 | 206.0 / 192.1 / 178.0 | 20.5 / 35.8 / 51.1 | 0.452 / 0.465 / 0.478 |
+| ff_hot_low | **49.8** / **49.7** / **49.6** | 10.2 / 13.5 / 16.7 | 29.3 / 49.9 / 22.7 | 79.7 / 57.6 / 30.5 | 140.9 / 165.7 / 186.8 | 0.539 / 0.556 / 0.573 |
+| sf | 55.1 / 55.3 / 55.5 | 28.9 / 29.8 / 30.1 | 24.9 / 43.6 / 62.2 | 141.1 / 123.7 / 106.7 | 84.6 / 105.0 / 124.7 | 0.500 / 0.516 / 0.531 |
+| fs | 51.9 / 52.2 / 52.4 | 21.0 / 22.9 / 23.7 | 25.1 / 43.8 / 62.4 | 159.7 / 142.0 / 124.9 | 66.6 / 87.8 / 108.2 | 0.481 / 0.497 / 0.513 |
+| ss_res_bcs | 51.6 / 51.8 / 52.0 | 15.3 / 16.3 / 17.3 | 22.2 / 38.7 / 55.1 | 224.6 / 208.0 / 192.1 | 111.6 / 131.7 / 151.2 | 0.431 / 0.447 / 0.461 |
+| ff_res_wcs | 57.7 / 57.9 / 58.0 | 17.2 / 20.9 / 24.5 | 30.7 / 51.7 / 72.6 | 53.4 / 34.5 / 15.7 | 46.5 / 68.7 / 90.2 | 0.569 / 0.586 / 0.602 |
 
 Every locked limit holds at every crossing: the common mode, the share, the
-calibration range, the start-up and the booster loops. Every opmargin run now
-finds its operating point, ss_res_bcs included.
+calibration range, the start-up and the booster loops. Every opmargin bound
+holds except one.
 
-## Misses
+## Miss
 
-The input stack's headroom is closed at the low supply when it is hot, and at
-the passive corners set against the process:
+At ff_hot_low (ff, 1.08 V, 85 C) the sensor halves keep 49.6 to 49.8 mV past
+their saturation edge, up to 0.4 mV short of 50 mV. More lift above the
+sensor replica (RGSH) closes it, but d1 then rises at every corner and the
+buffers' margin during the search at ff_hot, a sign-off row with 0.2 mV to
+spare, goes below zero. The runs are in the design-failure note on the input
+stack's headroom at the corner crossings, and the miss is listed in
+signoff/pending under a crossing key.
 
-- At 1.08 V and 85 C (ss_hot, ff_hot_low) the Ibp and Ibn cascodes leave
-  saturation once the sensor bias is nominal or above (down to -88 mV at ss_hot
-  and -106 mV at ff_hot_low with bias_scale 1.2). d1 rises with the sensor
-  bias (0.52 to 0.58 V), while the PMOS stack above it (0.2 V of degeneration,
-  unit and cascode) has only vdd less d1 to work in. At ss_hot the tail cascode
-  is also out of saturation (-14.3 mV at bias_scale 0.8).
-- At ss_res_bcs with the bias 20% low the tail is 2.7 mV into triode.
-- At ff_res_wcs with the bias 20% high the buffers are 2.4 mV into triode.
+## Earlier run
 
-None of these is mended yet. Each is listed in signoff/pending under a
-crossing key. The sign-off corners tt, ss_cold and ff_hot meet every opmargin
-row (see the README).
+The first run, with `make -j4 crossings` at commit 23f8c0b, found the input
+stack out of headroom at four crossings (opmargin, mV, bias_scale
+0.8 / 1.0 / 1.2):
+
+| crossing | row | margin |
+|---|---|---|
+| ss_hot | tail | -14.3 / -8.1 / -1.1 |
+| ss_hot | cancellation | 35.7 / -12.5 / -88.1 |
+| ff_hot_low | cancellation | 40.3 / -29.0 / -105.5 |
+| ss_res_bcs | tail | -2.7 at 0.8 |
+| ff_res_wcs | buffer | -2.4 at 1.2 |
+
+That run, and the schematic check of the fix that followed, simulated the core
+from its schematic, because the crossing configuration did not yet ask for
+the extraction. The design-failure note gives the cause, the three attempts
+and the fix: less PMOS degeneration (117k in place of 266k), a new vcp split
+and a vcn generator that tracks the tail unit's edge.
