@@ -81,7 +81,7 @@ the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
 figure is within 0.25 nA. The untrimmed offset is the found code times the DAC
 unit plus the signed trimmed flip. Some offset and drift runs used to stop with
 a time step too small a few ns into a clock edge. The clock's edges are now
-built from 2 ns segments, and all 30 offset runs and all five drift runs
+built from 4 ns segments, and all 30 offset runs and all five drift runs
 complete (design-failure note on the offset runs that stopped at a clock
 edge).
 

@@ -22,10 +22,10 @@ names the run that made it and says whether the core was extracted.
 | cmp | out | logic | 1 when outp was above outn at the last rising edge |
 | code_p6..0, code_n6..0 | in | logic | Icalp and Icaln DAC codes, MSB first |
 
-The tail and drain voltages above are from the opmargin bench at tt with the
-extracted core (`signoff sim signoff/cromag.toml opmargin --corner tt`, run
-while the core's layout was taken into the channel): tail 0.297 V, d1 and d2
-0.512 V. The vgsen figure is from an earlier schematic run of the same bench.
+The tail and drain voltages above are from the opmargin bench at tt and
+bias_scale 1.0 with the extracted core, in the CI run of commit 759c7bd: tail
+0.297 V, d1 and d2 0.506 V. The vgsen figure is from an earlier schematic run
+of the same bench.
 
 The search logic (rtl/cromag_search.sv) takes clk, rst_n (asynchronous, active
 low), start and cmp, and gives both codes and done. A search begins only when
@@ -38,7 +38,7 @@ codes held until the next search. A start held high after done begins nothing.
 
 The NMOS reference diode (4 units of 0.625 uA) feeds a 5-unit branch into the
 PMOS diode and a 33-unit tail. Ibp and Ibn are 15 PMOS units each, degenerated
-by 266 kOhm of rppd and cascoded, so each supplies 15/16 of a sensor half's
+by 117 kOhm of rppd and cascoded, so each supplies 15/16 of a sensor half's
 10 uA. The remaining 0.625 uA a side flows through a regulated cascode: a
 booster NMOS with its gate on the drain drives the buffer's gate, which divides
 the buffer's input resistance by the booster's gain. Without it the sensor
@@ -60,8 +60,11 @@ latch reads the outputs once a clock period.
 The channel's input-referred noise from 1 Hz to 1 kHz is given in the results
 table of the README. Its split was taken from a block-level .noise run of the
 core and bias with ideal 200 kOhm loads at tt, made while designing the first
-cut with plain common-gate buffers (schematic): sensor halves 1.02 nA,
-Ibp and Ibn 0.14 nA, their degeneration 0.03 nA, buffers 0.02 nA, loads
-0.02 nA, 1.04 nA in all. The sensor's own flicker noise dominates, and the
-degeneration keeps Ibp and Ibn well below it. The tail, the feed and the bias
-cell add nothing to the differential noise.
+cut with plain common-gate buffers and 266 kOhm of degeneration (schematic):
+sensor halves 1.02 nA, Ibp and Ibn 0.14 nA, their degeneration 0.03 nA,
+buffers 0.02 nA, loads 0.02 nA, 1.04 nA in all. The sensor's own flicker noise
+dominates. The degeneration is now 117 kOhm, which leaves the cascodes room at
+1.08 V, and the channel's noise at tt rose from 1.046 to 1.063 nA (CI runs of
+commits 23f8c0b and 759c7bd, extracted core). The split has not been run
+again with it. The tail, the feed and the bias cell add nothing to the
+differential noise.

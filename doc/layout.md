@@ -115,23 +115,23 @@ Every port is labelled on metal in the top cell, with the schematic's name.
 
 ## Checks
 
-`signoff run -j 2 signoff/cromag_core.toml`, run on the working tree over
-commit bb6085e, ended in SIGNOFF PASS:
+`signoff run signoff/cromag_core.toml`, in the CI run of commit 759c7bd,
+ended in SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout decks (density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | 200 devices and 15 ports match |
 | area (cromag_core.area_um2) | 63369 um² |
-| extracted wiring capacitance | 5061 fF |
-| core_share, 10 samples at tt, ss_cold and ff_hot | worst 0.444 uA at tt sample 5 (limit 0.1 uA) |
+| extracted wiring capacitance | 3907 fF |
+| core_share, 10 samples at tt, ss_cold and ff_hot | worst 0.374 uA at tt sample 6 (limit 0.1 uA) |
 | planted fault: an Ibn unit's cascode drain on d1 | caught by LVS |
 
 The core bench (benches/core.sp) holds the extracted core with the schematics
 of cromag_bias, cromag_load and cromag_cmfb, the sensor model and the 1 pF
 output capacitors of benches/environment.inc. Its operating point is the end
 of a 60 us transient (ngspice's optran), found at the bench's own corner and
-sample. The worst samples at ss_cold and ff_hot gave 0.465 uA and 0.455 uA.
+sample. The worst samples at ss_cold and ff_hot gave 0.376 uA and 0.399 uA.
 
 The PMOS rows use less than half of each 25 um column. The pitch was set by
 the 25-finger resistors of the first layout and was kept when they shrank to

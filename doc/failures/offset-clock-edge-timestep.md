@@ -31,16 +31,32 @@ stopped in the same way 8 ns into the edge.
 
 ## Fix
 
-benches/clock.inc builds each 20 ns edge from ten 2 ns segments of a repeating
-PWL source. Each corner is a breakpoint, so no step spans more than 2 ns of an
-edge. The waveform is that of the pulse source it replaces, to 2 pV. The
-search, offset, drift, supply and start-up benches share it.
+benches/clock.inc builds each 20 ns edge from five 4 ns segments of a
+repeating PWL source. Each corner is a breakpoint, so no step spans more than
+4 ns of an edge. The segments are collinear, so the waveform is that of the
+pulse source it replaces. The search, offset, drift, supply and start-up
+benches share it.
 
-With it, all 30 offset runs (tt, ss_cold and ff_hot, samples 1 to 10) and all
-five drift runs complete, at 128 to 141 s of CPU for an offset run at tt
+Ten 2 ns segments came first. With them all 30 offset runs (tt, ss_cold and
+ff_hot, samples 1 to 10) and all five drift runs completed
 (`signoff sim -j 8 signoff/cromag.toml offset --corner tt,ss_cold,ff_hot` and
 `signoff sim -j 8 signoff/cromag.toml drift --corner tt` on the extracted
-core).
+core), but the CI run of commit 759c7bd took 11,070 s of CPU, over the 3 hour
+budget, and the offset bench was 5,116 s of it. Single copies of the ss_cold
+sample 1 run of that CI run gave:
+
+| clock edge | CPU | result |
+|---|---|---|
+| one segment (the pulse source) | 15 s | stops at 10.006 us |
+| ten 2 ns segments | 140 s | completes |
+| five 4 ns segments | 102 s | completes, flip within 0.2 pA of the above |
+| four 5 ns segments | 96 s | completes, flip within 0.4 pA |
+| ten 2 ns segments on falling edges only | 102 s | completes |
+
+The bench keeps five 4 ns segments, which holds each step to half of the
+8 ns step that failed. With them all 30 offset runs and all five drift runs
+complete again (the same two `signoff sim` commands), with the same worst
+trimmed offset (8.7 nA at ff_hot sample 3) and a drift figure 4 pA away.
 
 ## Earlier attempts
 
