@@ -31,7 +31,7 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on a clean clone
-of commit 23f8c0b on 2026-12-21, with HOME empty. signoff/cromag.toml ended in
+of commit c6780d2 on 2026-12-21, with HOME empty. signoff/cromag.toml ended in
 SIGNOFF OPEN, signoff/cromag_core.toml in SIGNOFF PASS, and the 51 tests
 passed. The core (cromag_core) is simulated from its drawn layout, extracted
 by Magic with capacitance only, in every row; the other cells are schematics.
@@ -39,42 +39,45 @@ Rows marked pending are in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 197.5 | 216.3 | 179.0 | met |
-| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.2 | 217.0 | 179.8 | met |
-| bandwidth (ac) | at least 200 kHz | 676.6 | 560.0 | 843.1 | met |
-| offset after the search, worst sample that ran | at most 30 nA | 8.2 (9 of 10 ran) | 9.2 (7 of 10 ran) | 7.7 (9 of 10 ran) | pending |
-| offset before trim, worst sample that ran, reported | none | 121.0 nA | 142.6 nA | 102.9 nA | stretch |
-| output offset at zero codes, worst sample that ran | none | 25.8 mV | 32.7 mV | 19.9 mV | stretch |
-| offset at 0 C and 70 C after a trim at 27 C, 5 samples | at most 40 nA | 7.7 (2 of 5 ran) | | | stretch |
-| calibration range, each DAC | at least 0.9 uA | 1.045 | 1.025 | 1.097 | met |
-| output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.78 | 3.99 | 2.73 | met |
-| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.046 | 1.119 | 0.983 | met |
-| CM loop phase margin | at least 55 deg | 65.3 | 67.8 | 63.9 | met |
-| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 61.7 | 62.3 | 62.0 | met |
-| supply current with sensor and ibias | at most 70 uA | 48.3 | | | met |
-| start-up after a 10 us ramp | at most 50 us | 11.6 | 12.8 | 11.2 | met |
-| common-mode rejection at 1 kHz over mismatch | at least 60 dB | 49.6 | | | stretch, missed |
+| channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 197.4 | 216.2 | 178.9 | met |
+| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | met |
+| bandwidth (ac) | at least 200 kHz | 677.6 | 560.7 | 844.1 | met |
+| offset after the search, worst of 10 samples | at most 30 nA | 7.7 | 7.2 | 8.7 | met |
+| offset before trim, worst of 10 samples, reported | none | 126.3 nA | 148.1 nA | 110.7 nA | stretch |
+| output offset at zero codes, worst of 10 samples | none | 24.1 mV | 30.0 mV | 19.1 mV | stretch |
+| offset at 0 C and 70 C after a trim at 27 C, worst of 5 samples | at most 40 nA | 11.2 |  |  | met (stretch) |
+| calibration range, each DAC | at least 0.9 uA | 1.046 | 1.025 | 1.098 | met |
+| output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.68 | 3.81 | 2.75 | met |
+| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.063 | 1.134 | 1.004 | met |
+| CM loop phase margin | at least 55 deg | 66.2 | 67.8 | 65.7 | met |
+| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 62.1 | 62.5 | 62.7 | met |
+| supply current with sensor and ibias | at most 70 uA | 48.3 |  |  | met |
+| start-up after a 10 us ramp | at most 50 us | 11.4 | 12.2 | 11.0 | met |
+| common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 47.1 |  |  | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
 | core area (drawn) | none | 63,369 um2 | | | reported |
-| smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.438 | 0.460 | 0.450 | met |
+| smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | met |
 | model agreement, flow and slack | | | | | not built |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.435 | 0.458 | 0.442 |
-| smaller buffer share over mismatch, samples that ran | at least 0.1 uA | 0.438 | 0.460 | 0.518 |
-| smaller buffer margin during the search (channel bench) | at least 0 mV | 88.9 | 148.6 | 7.4 |
-| sensor halves past saturation, bias_scale 0.8 to 1.2 | at least 50 mV | 53.4 | 51.9 | 57.1 |
-| tail unit and cascode margin | at least 0 mV | 18.9 | 7.2 | 9.6 |
-| Ibp and Ibn units and cascodes margin | at least 0 mV | 32.9 | 46.4 | 21.2 |
-| buffer margin at 0.75 V | at least 0 mV | 108.2 | 169.8 | 25.8 |
-| load sinks and cascodes margin | at least 0 mV | 69.2 | 121.6 | 20.5 |
+| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.424 | 0.444 | 0.432 |
+| smaller buffer share over mismatch, 10 samples | at least 0.1 uA | 0.374 | 0.376 | 0.399 |
+| smaller buffer margin during the search (channel bench) | at least 0 mV | 88.4 | 154.1 | 0.2 |
+| sensor halves past saturation, bias_scale 0.8 to 1.2 | at least 50 mV | 53.4 | 52.2 | 57.2 |
+| tail unit and cascode margin | at least 0 mV | 24.9 | 15.4 | 14.1 |
+| Ibp and Ibn units and cascodes margin | at least 0 mV | 25.0 | 38.2 | 13.5 |
+| buffer margin at 0.75 V | at least 0 mV | 115.9 | 185.8 | 23.1 |
+| load sinks and cascodes margin | at least 0 mV | 75.2 | 128.8 | 23.1 |
 
 The margins are vds - vdss of bench-side replicas on copies of each device's
 terminal voltages (the extracted core keeps its net names but not its device
-names), worst over bias_scale 0.8, 1.0 and 1.2.
+names), worst over bias_scale 0.8, 1.0 and 1.2. At the corner crossings,
+which run outside CI, every margin holds except the sensor halves at 1.08 V,
+85 C and fast process, which are up to 0.4 mV short of 50 mV (crossings
+document, and signoff/pending).
 
 The offset bench finds the comparator's flip by a successive approximation of
 the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
@@ -101,18 +104,17 @@ build. On a fresh machine these two commands do all the set-up:
 
 CPU time of each bench's run at tt, one ngspice thread, taken from its run
 folder's file times in the same CI run, with eight runs at a time on eight
-cores: ac 55 s, boostloop 37 s, calrange 16 s, channel 201 s, cm 30 s for each
-bias_scale, cmloop 48 s, noise 23 s, opmargin 30 to 35 s for each bias_scale,
-startup 47 s, supply 60 s, offset 115 to 145 s and drift 110 to 149 s for each
-sample, and the core bench of cromag_core.toml 4 to 9 s for each sample. The
-mismatch benches repeat their run for every sample (10 at each of three
-corners for offset and the core bench, 10 at tt for ac, 5 at tt for drift). The
-benches that need a DC solution take it from a 60 us power-up inside the same
-ngspice run (optran), which is most of their time. The whole CI run took 902 s
-of wall time and 6824 s of CPU time (user and system) on 8 cores.
-A second CI run, on commit 1006687 (documents and the pending list's
-crossing lines changed), gave the same table for both configurations and took
-1160 s of wall time and 8623 s of CPU time.
+cores: ac 50 to 88 s for each sample, boostloop 55 s, calrange 14 s, channel
+152 s, cm 42 to 46 s for each bias_scale, cmloop 67 s, noise 29 s, opmargin 37
+to 40 s for each bias_scale, startup 92 s, supply 112 s, offset 86 to 110 s and
+drift 196 to 213 s for each sample, and the core bench of cromag_core.toml 4
+to 12 s for each sample. The mismatch benches repeat their run for every
+sample (10 at each of three corners for offset and the core bench, 10 at tt
+for ac, 5 at tt for drift). The benches that need a DC solution take it from a
+60 us power-up inside the same ngspice run (optran), which is most of their
+time. The whole CI run took 1052 s of wall time and 7822 s of CPU time (user
+and system) on 8 cores. The CI run of commit 759c7bd, with the clock edges in
+ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
 
 | command | does |
 |---|---|
