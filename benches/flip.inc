@@ -1,10 +1,10 @@
 * input current found by successive approximation from the comparator's decisions
 * Decision k is taken at the rising clock edge flip_start + 5 us + k 10 us and
 * moves the input by flip_first/2^k, down where cmp is high and up where it is
-* low, in a 0.5 us window after the next falling edge. After nine decisions
-* v(flip_state) in V is the flip current in uA, to within flip_first/256, for
+* low, in a 0.5 us window after the next falling edge. After six decisions
+* v(flip_state) in V is the flip current in uA, to within flip_first/32, for
 * flips within 2 flip_first of zero. The deck sets flip_start.
-.param flip_first=64n
+.param flip_first=32n
 
 * step sizes, relative to flip_first, one window a decision
 vflip_rate flip_rate 0 pwl(0 0
@@ -13,10 +13,7 @@ vflip_rate flip_rate 0 pwl(0 0
 + {flip_start+30.2u} 0 {flip_start+30.21u} 0.25 {flip_start+30.7u} 0.25 {flip_start+30.71u} 0
 + {flip_start+40.2u} 0 {flip_start+40.21u} 0.125 {flip_start+40.7u} 0.125 {flip_start+40.71u} 0
 + {flip_start+50.2u} 0 {flip_start+50.21u} 0.0625 {flip_start+50.7u} 0.0625 {flip_start+50.71u} 0
-+ {flip_start+60.2u} 0 {flip_start+60.21u} 0.03125 {flip_start+60.7u} 0.03125 {flip_start+60.71u} 0
-+ {flip_start+70.2u} 0 {flip_start+70.21u} 0.015625 {flip_start+70.7u} 0.015625 {flip_start+70.71u} 0
-+ {flip_start+80.2u} 0 {flip_start+80.21u} 0.0078125 {flip_start+80.7u} 0.0078125 {flip_start+80.71u} 0
-+ {flip_start+90.2u} 0 {flip_start+90.21u} 0.00390625 {flip_start+90.7u} 0.00390625 {flip_start+90.71u} 0)
++ {flip_start+60.2u} 0 {flip_start+60.21u} 0.03125 {flip_start+60.7u} 0.03125 {flip_start+60.71u} 0)
 
 * the found current as a charge on 1 nF, 1 V for 1 uA
 cflip flip_state 0 1n

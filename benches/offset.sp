@@ -2,7 +2,7 @@
 .include benches/channel.inc
 .include benches/search.inc
 .include benches/flip.inc
-.param supply_ramp=1 flip_start=130u
+.param supply_ramp=1 flip_start=120u
 
 * A relative tolerance of 1e-3 halves the time points of these long runs. At
 * ss_cold, samples 3 and 9 gave the same codes and flips as with 1e-4, to 1 pA.
@@ -16,7 +16,7 @@ save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + i(vsharen) i(vsharep)
-tran 100n 221u 0 250n uic
+tran 100n 181u 0 250n uic
 
 * output offset at zero input and zero codes, between clock edges
 let vdiff = v(outp) - v(outn)

@@ -88,6 +88,9 @@ module tb_cromag_search;
     $display("MISS %s: %s", name, detail);
   endtask
 
+  // Reference model of the search: the codes that an exact successive
+  // approximation on an 8 nA step reaches for a given offset. Every search case
+  // compares the logic's codes with these.
   task automatic ideal(input real offset, output logic [6:0] p, output logic [6:0] n);
     real count;
     p = 0;

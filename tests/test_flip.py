@@ -7,7 +7,7 @@ from conftest import ROOT
 from test_measure import write_table
 
 START = 130e-6
-FIRST = 64e-9
+FIRST = 32e-9
 
 
 def search_run(flip_at, polarity=1, step_scale=1.0, start=START, stop=None, codes=(0, 0), done=1.2, unit=None):
@@ -41,14 +41,16 @@ def printed(capsys):
 def test_flip_known_answer():
     run = search_run(37.3e-9)
     found = flip.flip_current(run["time"], run["v(flip_state)"], START, FIRST)
-    # the last step is 0.25 nA: far from 74.6 or 18.65
-    assert abs(found - 37.3e-9) <= 0.25e-9
+    # 32 + 16 - 8 - 4 + 2 - 1: far from 74.6 or 18.65, and one decision early
+    # would read 38
+    assert found == pytest.approx(37.0e-9, abs=0.05e-9)
 
 
 def test_flip_negative_offset():
     run = search_run(-11.6e-9)
     found = flip.flip_current(run["time"], run["v(flip_state)"], START, FIRST)
-    assert abs(found + 11.6e-9) <= 0.25e-9
+    # -32 + 16 + 8 - 4 + 2 - 1
+    assert found == pytest.approx(-11.0e-9, abs=0.05e-9)
 
 
 def test_flip_swapped_polarity_fails():
@@ -98,16 +100,17 @@ def test_untrimmed_from_codes(tmp_path, capsys):
     assert flip.main(untrimmed_args(path)) == 0
     figures = printed(capsys)
     assert figures["code_p"] == 0 and figures["code_n"] == 37
-    # Icaln acts as a negative input: 2.3 - 37 x 8.1 = -297.4 nA
-    assert figures["untrimmed_signed_na"] == pytest.approx(-297.4, abs=0.3)
-    assert figures["untrimmed_na"] == pytest.approx(297.4, abs=0.3)
+    # The 2.3 nA flip is found as 3 nA. Icaln acts as a negative input:
+    # 3 - 37 x 8.1 = -296.7 nA
+    assert figures["untrimmed_signed_na"] == pytest.approx(-296.7, abs=0.05)
+    assert figures["untrimmed_na"] == pytest.approx(296.7, abs=0.05)
 
 
 def test_untrimmed_other_dac_has_other_sign(tmp_path, capsys):
     path = tmp_path / "offset.txt"
     write_table(path, search_run(2.3e-9, codes=(37, 0), unit=8.1e-9))
     assert flip.main(untrimmed_args(path)) == 0
-    assert printed(capsys)["untrimmed_signed_na"] == pytest.approx(302.0, abs=0.3)
+    assert printed(capsys)["untrimmed_signed_na"] == pytest.approx(302.7, abs=0.05)
 
 
 def test_search_not_done_fails(tmp_path):
@@ -142,7 +145,8 @@ def test_codes_that_move_during_the_flip_search_fail(tmp_path):
     assert flip.main(untrimmed_args(path)) == 1
 
 
-@pytest.mark.parametrize("cold, hot", [(5e-9, -12e-9), (-12e-9, 5e-9), (12e-9, -5e-9)])
+# the searches end at 5, -13, 13 and -5 nA
+@pytest.mark.parametrize("cold, hot", [(5.3e-9, -12.3e-9), (-12.3e-9, 5.3e-9), (12.3e-9, -5.3e-9)])
 def test_worst_in_both_orders(tmp_path, capsys, cold, hot):
     paths = {}
     for name, flip_at in (("cold", cold), ("hot", hot)):
@@ -150,7 +154,7 @@ def test_worst_in_both_orders(tmp_path, capsys, cold, hot):
         write_table(paths[name], search_run(flip_at, start=30e-6))
     assert flip.main(["--run", "cold", str(paths["cold"]), "30e-6", "--run", "hot", str(paths["hot"]), "30e-6",
                       "--worst", "offset_na", "cold", "hot"]) == 0
-    assert printed(capsys)["offset_na"] == pytest.approx(12, abs=0.25)
+    assert printed(capsys)["offset_na"] == pytest.approx(13, abs=0.05)
 
 
 # the bench's own stimulus in ngspice, around an ideal latched comparator
@@ -164,7 +168,8 @@ def ideal_deck(flip_at, polarity):
 def test_flip_stimulus_in_ngspice(tmp_path, capsys):
     spice.run(tmp_path, ideal_deck("-23.4n", 1))
     assert flip.main(["--run", "trimmed", str(tmp_path / "flip.txt"), "120e-6"]) == 0
-    assert printed(capsys)["trimmed_signed_na"] == pytest.approx(-23.4, abs=0.25)
+    # -32 + 16 - 8 + 4 - 2 - 1
+    assert printed(capsys)["trimmed_signed_na"] == pytest.approx(-23.0, abs=0.1)
 
 
 def test_flip_stimulus_swapped_comparator_fails(tmp_path):

@@ -18,7 +18,7 @@ adecision [cmp_d] [cmp] to_analog
 
 .control
 set num_threads=1
-tran 100n 215u 0 250n
+tran 100n 185u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata flip.txt v(flip_state)
