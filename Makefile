@@ -9,7 +9,7 @@ BENCH ?= channel
 CORNER ?= tt
 CONFIG := signoff/cromag.toml
 
-.PHONY: all deps netlist rtl layout sim signoff test crossings clean
+.PHONY: all deps netlist rtl layout sim signoff test flow crossings clean
 
 all: deps netlist rtl layout
 
@@ -63,6 +63,11 @@ signoff: all
 
 test: all
 	python3 -m pytest -q tests
+
+# The search logic through the stock OpenROAD flow, timed at slow and fast
+# (build/flow). The flow bench of cromag.toml runs the same script.
+flow:
+	python3 flow/flow.py
 
 # Corner crossings, outside CI, one bench a job (make -j4 crossings). Each line
 # of build/crossings/summary.txt is one bench at one crossing; a run that fails
