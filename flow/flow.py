@@ -99,9 +99,11 @@ def main():
     for tool in ("make", "yosys", "openroad", "sta", "nproc"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
+    # nproc follows OMP_NUM_THREADS, which signoff sets to 1, so the bench
+    # routes on one core beside the other benches and by hand on all of them
     cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
 
-    # A stale result must never be read, so every run starts from nothing
+    # Start from an empty work folder so that no stale result is read
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     start = time.monotonic()
@@ -128,6 +130,11 @@ def main():
             timing / f"{corner}.log", WORK, env)
         figures[f"setup_{corner}_ns"] = worst_slack(read(timing / f"{corner}_setup.rpt"), "max")
         figures[f"hold_{corner}_ns"] = worst_slack(read(timing / f"{corner}_hold.rpt"), "min")
+
+    # Copies for the sign-off run folder
+    if os.environ.get("SIGNOFF_DIR"):
+        for path in [logs / "5_2_route.log", reports / "5_route_drc.rpt", *timing.glob("*")]:
+            shutil.copy(path, os.environ["SIGNOFF_DIR"])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {time.monotonic() - start:.0f} s wall, {usage.ru_utime:.0f} s user, "
