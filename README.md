@@ -57,9 +57,22 @@ Rows marked pending are in signoff/pending with their reason.
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
 | core area (drawn) | none | 63,369 um2 | | | reported |
 | smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | met |
-| model agreement, flow and slack | | | | | not built |
+| model agreement | | | | | not built |
 
-The project's own rows, from the same run:
+The search logic's flow rows are judged at tt only, because the flow runs
+once and times the slow and fast Liberty corners itself. They are not from the
+CI run above but from `signoff sim signoff/cromag.toml flow --corner tt` on
+commit 01e1224 (search logic flow document).
+
+| row | limit | figure | status |
+|---|---|---|---|
+| violations left after detailed routing of the search logic | at most 0 | 0 | met |
+| worst setup slack at slow with a 5% derate | at least 0 ns | 2998.996 | met |
+| worst hold slack at slow with a 5% derate | at least 0 ns | 0.369 | met |
+| worst setup slack at fast with a 5% derate | at least 0 ns | 2999.524 | met |
+| worst hold slack at fast with a 5% derate | at least 0 ns | 0.097 | met |
+
+The project's own rows, from the CI run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -92,7 +105,8 @@ edge).
 
 The project needs ngspice (with d_cosim and Icarus support), xschem, Icarus
 Verilog, Yosys, Magic, Python 3 with the klayout module, the IHP SG13G2 PDK
-under PDK_ROOT, and the sign-off
+under PDK_ROOT, OpenROAD-flow-scripts with its ihp-sg13g2 platform under
+FLOW_HOME (with OpenROAD and OpenSTA), and the sign-off
 command `signoff`, which judges every row of the specification. Only a run of
 `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI
@@ -113,14 +127,18 @@ sample (10 at each of three corners for offset and the core bench, 10 at tt
 for ac, 5 at tt for drift). The benches that need a DC solution take it from a
 60 us power-up inside the same ngspice run (optran), which is most of their
 time. The whole CI run took 1052 s of wall time and 7822 s of CPU time (user
-and system) on 8 cores. The CI run of commit 759c7bd, with the clock edges in
-ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
+and system) on 8 cores. The flow bench, which that run did not have yet,
+took 150 s of wall time and 153 s of CPU time (131 s user, 22 s system) on
+one thread of an 8-core machine, in its `signoff sim` run on commit 01e1224.
+The CI run of commit 759c7bd, with the clock edges in ten 2 ns segments, had
+taken 11,070 s of CPU, over the 3 hour budget.
 
 | command | does |
 |---|---|
 | `make` | netlists the schematics, compiles the search logic, draws the core's layout into build/layout |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make layout` | only the core's layout (Magic), build/layout/cromag_core.gds |
+| `make flow` | the search logic through the stock OpenROAD flow and its STA at slow and fast, into build/flow |
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
@@ -133,8 +151,9 @@ ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
 | cells/ | the top netlist cromag.spice and the sensor bench model magfet.spice |
 | benches/ | ngspice decks and the Python measurement scripts they call |
 | rtl/, tb/ | the search logic, its Icarus testbench and co-simulation wrapper |
+| flow/ | the search logic's OpenROAD flow configuration, SDC, and the script that runs the flow and its STA |
 | layout/ | the core's Magic script, the EXTBlock step and the PNG renderer |
 | signoff/ | the channel's and the drawn core's configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings |
 | tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet, cells and bias interfaces, layout, design review, corner crossings, design-failure notes |
+| doc/ | datasheet, cells and bias interfaces, layout, search logic flow, design review, corner crossings, design-failure notes |
