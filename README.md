@@ -93,8 +93,8 @@ which run outside CI, every margin holds except the sensor halves at 1.08 V,
 document, and signoff/pending).
 
 The offset bench finds the comparator's flip by a successive approximation of
-the input current, nine decisions from 64 nA down to 0.25 nA, so each offset
-figure is within 0.25 nA. The untrimmed offset is the found code times the DAC
+the input current, six decisions from 32 nA down to 1 nA, so each offset
+figure is within 1 nA. The untrimmed offset is the found code times the DAC
 unit plus the signed trimmed flip. Some offset and drift runs used to stop with
 a time step too small a few ns into a clock edge. The clock's edges are now
 built from 4 ns segments, and all 30 offset runs and all five drift runs

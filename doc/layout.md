@@ -130,7 +130,7 @@ ended in SIGNOFF PASS:
 The core bench (benches/core.sp) holds the extracted core with the schematics
 of cromag_bias, cromag_load and cromag_cmfb, the sensor model and the 1 pF
 output capacitors of benches/environment.inc. Its operating point is the end
-of a 60 us transient (ngspice's optran), found at the bench's own corner and
+of a 40 us transient (ngspice's optran), found at the bench's own corner and
 sample. The worst samples at ss_cold and ff_hot gave 0.376 uA and 0.399 uA.
 
 The PMOS rows use less than half of each 25 um column. The pitch was set by
