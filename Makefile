@@ -9,7 +9,7 @@ BENCH ?= channel
 CORNER ?= tt
 CONFIG := signoff/cromag.toml
 
-.PHONY: all deps netlist rtl layout sim signoff test crossings clean
+.PHONY: all deps netlist rtl layout sim signoff test crossings plots clean
 
 all: deps netlist rtl layout
 
@@ -88,6 +88,49 @@ build/crossings/%.txt: all
 	    || echo "$* $$corner: no result" >> $@.tmp; \
 	done
 	mv $@.tmp $@
+
+# Datasheet plots, outside CI (make -j2 plots). Each run folder gets a
+# record.txt with its command and commit, which the plot scripts print and put
+# under each figure; build/plots/FIGURE.txt keeps what each script printed,
+# and doc/plots/sources.txt all of them.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_FIGURES := transimpedance noise search transfer coverage
+PLOT_RUNS := build/plots/runs
+PLOT_CONFIG_transfer := doc/plots/records.toml
+
+# a commit with tracked or new files changed, other than the plots themselves, is marked so
+PLOT_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':(exclude)doc/*.png' ':(exclude)doc/plots/sources.txt')" || echo ' with uncommitted changes')
+
+plots: $(PLOT_FIGURES:%=build/plots/%.txt)
+	cat $^ > doc/plots/sources.txt
+	cat doc/plots/sources.txt
+
+# RUN is BENCH.CORNER; the mismatch samples are left out
+$(PLOT_RUNS)/%/record.txt: all
+	commit="$(PLOT_COMMIT)"; \
+	  command="signoff sim -j 1 $(or $(PLOT_CONFIG_$(basename $*)),$(CONFIG)) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 --out $(@D)"; \
+	  $$command && printf 'command: %s\ncommit: %s\n' "$$command" "$$commit" > $@
+
+# The model's records, from its own targets
+build/model/record.txt: all
+	commit="$(PLOT_COMMIT)"; \
+	  $(MAKE) coverage sweep && printf 'command: %s\ncommit: %s\n' "make coverage sweep" "$$commit" > $@
+
+build/plots/transimpedance.txt: $(PLOT_CORNERS:%=$(PLOT_RUNS)/ac.%/record.txt)
+	python3 doc/plots/transimpedance.py --out doc/transimpedance.png $(foreach corner,$(PLOT_CORNERS),$(PLOT_RUNS)/ac.$(corner)/spec/ac/$(corner)/ac.txt) > $@
+
+build/plots/noise.txt: $(PLOT_CORNERS:%=$(PLOT_RUNS)/noise.%/record.txt)
+	python3 doc/plots/noise.py --out doc/noise.png $(foreach corner,$(PLOT_CORNERS),$(PLOT_RUNS)/noise.$(corner)/spec/noise/$(corner)/noise.txt) > $@
+
+build/plots/search.txt: $(PLOT_RUNS)/channel.tt/record.txt
+	python3 doc/plots/search.py --out doc/search.png $(PLOT_RUNS)/channel.tt/spec/channel/tt/channel.txt > $@
+
+build/plots/transfer.txt: $(PLOT_RUNS)/transfer.tt/record.txt build/model/record.txt
+	python3 doc/plots/transfer.py --out doc/transfer.png --model build/model/sweep_tt.csv \
+	  $(PLOT_RUNS)/transfer.tt/spec/transfer/tt/transfer.txt > $@
+
+build/plots/coverage.txt: build/model/record.txt
+	python3 doc/plots/coverage.py --out doc/coverage.png $(PLOT_CORNERS:%=build/model/coverage_%.csv) > $@
 
 clean:
 	rm -rf build

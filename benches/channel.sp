@@ -24,6 +24,14 @@ save v(outp) v(outn) v(done) i(vunit_replica)
 tran 100n 210u 0 250n uic
 let vdiff = v(outp) - v(outn)
 
+* search waveform for the datasheet, with each logic level read at 0.5 V as below
+let done_logic = v(done) gt 0.5
+let code_p_word = 64*(v(code_p6) gt 0.5) + 32*(v(code_p5) gt 0.5) + 16*(v(code_p4) gt 0.5) + 8*(v(code_p3) gt 0.5) + 4*(v(code_p2) gt 0.5) + 2*(v(code_p1) gt 0.5) + 1*(v(code_p0) gt 0.5)
+let code_n_word = 64*(v(code_n6) gt 0.5) + 32*(v(code_n5) gt 0.5) + 16*(v(code_n4) gt 0.5) + 8*(v(code_n3) gt 0.5) + 4*(v(code_n2) gt 0.5) + 2*(v(code_n1) gt 0.5) + 1*(v(code_n0) gt 0.5)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt vdiff done_logic code_p_word code_n_word
+
 * codes the search left
 meas tran done_at find v(done) at=145u
 let code_p = 0
