@@ -7,7 +7,8 @@ import sys
 import plotting
 from plotting import COLOURS, InputError
 
-import noisemeas
+# benches/ is on the path once plotting is imported
+import noisemeas  # noqa: E402
 
 BAND_HZ = (1.0, 1e3)
 MAX_RMS_NA = 2.0

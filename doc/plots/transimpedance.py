@@ -9,7 +9,8 @@ import numpy as np
 import plotting
 from plotting import COLOURS, LIMIT_STYLE, InputError
 
-import acmeas
+# benches/ is on the path once plotting is imported
+import acmeas  # noqa: E402
 
 MIN_TRANSIMPEDANCE_KOHM = 140
 MIN_BANDWIDTH_KHZ = 200

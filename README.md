@@ -123,6 +123,7 @@ ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
 | `make layout` | only the core's layout (Magic), build/layout/cromag_core.gds |
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
+| `make -j2 plots` | the datasheet's plots, outside CI: their runs, the model's records, then the scripts in doc/plots/ |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
 
 ## Repository
