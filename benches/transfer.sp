@@ -9,13 +9,13 @@ iin 0 fin pwl(0 0 4u 0u 4.05u 0.25u 8u 0.25u 8.05u 0.5u 12u 0.5u 12.05u 0.75u 16
 + 48u -0.75u 48.05u -1u 52u -1u 52.05u -1.25u 56u -1.25u 56.05u -1.5u 60u -1.5u
 + 60.05u -1.75u 64u -1.75u 64.05u -2u)
 
-* The levels are steps of a transient after the ac bench's 60 us power-up
+* The levels are steps of a transient after the ac bench's 40 us power-up
 * (optran), not a dc sweep: under dc the same power-up stopped with a time
 * step too small on d1 even at zero input.
 .control
 set num_threads=1
 save v(outp) v(outn)
-optran 0 0 0 25n 60u 0
+optran 0 0 0 25n 40u 0
 tran 250n 68u
 let vdiff = v(outp) - v(outn)
 let reached = time[length(time) - 1]

@@ -41,7 +41,7 @@ the tt run).
 
 The transfer bench holds both codes at zero and steps Iin through 17 levels
 of 4 us, from 0 up to +2 uA and then from -0.25 down to -2 uA, after the same
-60 us power-up (optran) as the ac bench. It reads Vdiff over the last 0.75 us
+40 us power-up (optran) as the ac bench. It reads Vdiff over the last 0.75 us
 of each level and prints the largest change from the 0.75 us before as
 settling_mv. A dc sweep was tried first, but its power-up stopped with a time
 step too small on d1 at zero input and at -2 uA, after 5 minutes of CPU each
