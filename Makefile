@@ -8,8 +8,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH ?= channel
 CORNER ?= tt
 CONFIG := signoff/cromag.toml
+comma := ,
 
-.PHONY: all deps netlist rtl layout sim signoff test crossings clean
+.PHONY: all deps netlist rtl layout sim signoff test crossings coverage sweep model-drift clean
 
 all: deps netlist rtl layout
 
@@ -88,6 +89,48 @@ build/crossings/%.txt: all
 	    || echo "$* $$corner: no result" >> $@.tmp; \
 	done
 	mv $@.tmp $@
+
+# Records from the model, outside CI, into build/model (results in doc/model.md).
+# Each runs the model bench at its corner first, with the seeded mismatch
+# instances that only these records ask for. signoff sim exits non-zero when a
+# row is missed at a corner that the row does not name, so its status is not
+# taken; a bench that fails writes no params.json, and the copy then fails.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_INSTANCES := 200
+MODEL_DIES := 10000
+MODEL_DRIFT_TEMPS := 0 27 70
+
+coverage: $(MODEL_CORNERS:%=build/model/coverage_%.csv)
+sweep: $(MODEL_CORNERS:%=build/model/sweep_%.csv)
+model-drift: build/model/drift_tt.json
+
+build/model/params_%.json: all FORCE
+	@mkdir -p $(@D)
+	rm -f $@
+	-signoff sim -j 1 --out build/model/runs/$* $(CONFIG) model --corner $* \
+	  --at mismatch_instances=$(MODEL_INSTANCES) > build/model/bench_$*.log 2>&1
+	cp build/model/runs/$*/spec/model/$*_mismatch_instances_$(MODEL_INSTANCES).0/params.json $@
+
+build/model/coverage_%.csv: build/model/params_%.json
+	python3 model/records.py coverage $< $@ --dies $(MODEL_DIES) --seed 1 > build/model/coverage_$*.txt
+
+build/model/sweep_%.csv: build/model/params_%.json
+	python3 model/records.py sweep $< $@ > build/model/sweep_$*.txt
+
+build/model/drift_tt.json: all FORCE
+	@mkdir -p $(@D)
+	rm -f build/model/params_tt_temp_*.json
+	-signoff sim -j 1 --out build/model/runs/drift $(CONFIG) model --corner tt \
+	  --at temp=$(subst $(eval) ,$(comma),$(MODEL_DRIFT_TEMPS)) --at mismatch_instances=$(MODEL_INSTANCES) \
+	  > build/model/bench_drift.log 2>&1
+	for temp in $(MODEL_DRIFT_TEMPS); do \
+	  cp build/model/runs/drift/spec/model/tt_mismatch_instances_$(MODEL_INSTANCES).0_temp_$$temp.0/params.json \
+	    build/model/params_tt_temp_$$temp.json || exit 1; \
+	done
+	python3 model/records.py drift build/model/params_tt_temp_27.json build/model/params_tt_temp_0.json \
+	  build/model/params_tt_temp_70.json --out $@ --dies $(MODEL_DIES) --seed 1 > build/model/drift_tt.txt
+
+FORCE:
 
 clean:
 	rm -rf build

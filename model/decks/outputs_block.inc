@@ -1,0 +1,35 @@
+* output-node block: loads, common-mode loop, both DACs at zero codes and the comparator
+
+vdd vdd 0 {vdd}
+
+* Biases at the core block's operating point. The bench gives them and the
+* shares as parameters.
+vvcn vcn 0 {vcn}
+vvbsf vbsf 0 {vbsf}
+vvbea vbea 0 {vbea}
+vvbdac vbdac 0 {vbdac}
+
+* common-mode reference through its source resistance, as in the channel
+vvcm vcm_source 0 0.75
+rvcm vcm_source vcm 10k
+
+xload vdd 0 vcn outp outn vcmfb cromag_load
+xcmfb vdd 0 outp outn vcm vbsf vbea vcmfb cromag_cmfb
+* the DACs on the outputs, as cells/cromag.spice places them
+xdacp vdd 0 vbdac 0 0 0 0 0 0 0 outp cromag_caldac
+xdacn vdd 0 vbdac 0 0 0 0 0 0 0 outn cromag_caldac
+xcomp vdd 0 clk outp outn cmp cromag_comp
+xcoutp outp 0 cap_cmim w=25.8u l=25.8u m=1
+xcoutn outn 0 cap_cmim w=25.8u l=25.8u m=1
+
+* clock held low through its source resistance
+vclk clk_source 0 0
+rclk clk_source clk 1k
+
+* The buffers as the DC currents that the core block gave them. MBUF1 draws
+* its share from outn, MBUF2 from outp.
+ibuffer1 outn 0 {share_n}
+ibuffer2 outp 0 {share_p}
+
+* differential test current: 1 A into outp and out of outn
+idiff outn outp dc 0 ac 1
