@@ -104,6 +104,7 @@ coverage: $(MODEL_CORNERS:%=build/model/coverage_%.csv)
 sweep: $(MODEL_CORNERS:%=build/model/sweep_%.csv)
 model-drift: build/model/drift_tt.json
 
+.PRECIOUS: build/model/params_%.json
 build/model/params_%.json: all FORCE
 	@mkdir -p $(@D)
 	rm -f $@

@@ -74,37 +74,43 @@ def coverage(channel, count, seed):
     return trimmed, summary
 
 
-def sweep(channel):
-    dies = channel.nominal_dies(1, SWEEP_SENSOR_OFFSET)
+def linear_range(channel, dies, iin):
+    """Transfer over iin with the trimmed codes, and where its slope stays within 1% of the slope at the null."""
     code_p, code_n = channel.search(dies)
-    iin = np.linspace(-SWEEP_SPAN, SWEEP_SPAN, SWEEP_POINTS)
     vdiff = np.array([channel.vdiff(value, code_p, code_n, dies)[0] for value in iin])
-
-    # The linear range is where the slope stays within 1% of the slope at the trimmed null.
     slope = np.gradient(vdiff, iin)
     null = channel.flip_current(code_p, code_n, dies)[0]
-    centre = slope[np.argmin(np.abs(iin - null))]
-    linear = np.abs(slope - centre) <= 0.01 * abs(centre)
-    index = np.argmin(np.abs(iin - null))
+    index = int(np.argmin(np.abs(iin - null)))
+    linear = np.abs(slope - slope[index]) <= 0.01 * abs(slope[index])
     low = high = index
     while low > 0 and linear[low - 1]:
         low -= 1
     while high < len(iin) - 1 and linear[high + 1]:
         high += 1
+    return vdiff, (code_p[0], code_n[0]), null, low, high
+
+
+def sweep(channel):
+    """The long field sweep of a die with the channel bench's sensor offset, after its search."""
+    iin = np.linspace(-SWEEP_SPAN, SWEEP_SPAN, SWEEP_POINTS)
+    vdiff, codes, null, low, high = linear_range(channel, channel.nominal_dies(1, SWEEP_SENSOR_OFFSET), iin)
     fit = np.polyfit(iin[low:high + 1], vdiff[low:high + 1], 1)
     error = vdiff[low:high + 1] - np.polyval(fit, iin[low:high + 1])
     span = vdiff[high] - vdiff[low]
+    _, _, _, plain_low, plain_high = linear_range(channel, channel.nominal_dies(1), iin)
     summary = {
         "sensor_offset_ua": SWEEP_SENSOR_OFFSET * 1e6,
-        "code_p": int(code_p[0]),
-        "code_n": int(code_n[0]),
-        "slope_kohm": float(fit[0] / 1e3),
-        "linear_from_ua": float(iin[low] * 1e6),
-        "linear_to_ua": float(iin[high] * 1e6),
+        "code_p": int(codes[0]),
+        "code_n": int(codes[1]),
+        "slope_kohm": fit[0] / 1e3,
+        "linear_from_ua": iin[low] * 1e6,
+        "linear_to_ua": iin[high] * 1e6,
         "nonlinearity_pct": float(np.max(np.abs(error)) / abs(span) * 100) if span else float("nan"),
-        "clip_low_mv": float(vdiff[0] * 1e3),
-        "clip_high_mv": float(vdiff[-1] * 1e3),
-        "null_na": float(null * 1e9),
+        "clip_low_mv": vdiff[0] * 1e3,
+        "clip_high_mv": vdiff[-1] * 1e3,
+        "null_na": null * 1e9,
+        "no_offset_linear_from_ua": iin[plain_low] * 1e6,
+        "no_offset_linear_to_ua": iin[plain_high] * 1e6,
     }
     return iin, vdiff, summary
 
@@ -153,7 +159,8 @@ def drift(trim_channel, trim_instances, others, count, seed):
     results = {}
     flips_at = [trimmed]
     for name, (channel, instances) in others.items():
-        moved = follow(errors, tracking(trim_instances, instances), rng)
+        track = tracking(trim_instances, instances)
+        moved = follow(errors, track, rng)
         flips = channel.flip_current(code_p, code_n, channel.dies(moved))
         change = flips - trimmed
         finite = np.isfinite(flips)
@@ -163,6 +170,7 @@ def drift(trim_channel, trim_instances, others, count, seed):
             "change_mean_na": float(np.nanmean(change) * 1e9),
             "change_sigma_na": float(np.nanstd(change) * 1e9),
             "no_flip_dies": int(np.sum(~finite)),
+            "tracking_slopes": {contributor: slope for contributor, (slope, _) in track.items()},
         }
         flips_at.append(flips)
     worst = worst_magnitude(*flips_at)
@@ -186,7 +194,16 @@ def instances_of(path):
     return values
 
 
+def rounded(value):
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (float, np.floating)):
+        return float(f"{value:.4g}")
+    return value
+
+
 def write_summary(path, summary):
+    summary = rounded(summary)
     Path(path).write_text(json.dumps(summary, indent=1) + "\n")
     for key, value in summary.items():
         print(f"{key} = {value}")
