@@ -1,6 +1,7 @@
 """The cromag read-out channel as equations, on parameters from block simulations."""
 
-from dataclasses import dataclass, field, replace
+import json
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -44,10 +45,10 @@ def interpolate(frequency, values, at):
 class Mismatch:
     """One-sigma mismatch of each contributor, from the seeded instance run.
 
-    Currents in A, the resistor and DAC unit as relative sigmas, the comparator
-    in V. sensor is the sigma of Id1 - Id2 of one sensor; cancellation and
-    dac_unit are for one unit; load is the sigma of one load side's Norton
-    current at the output common mode, sinks and resistor together.
+    Currents in A, the DAC unit as a relative sigma, the comparator in V.
+    sensor is the sigma of Id1 - Id2 of one sensor, cancellation and dac_unit
+    are for one unit, and load is that of one load side's Norton current at
+    the output common mode, resistor and sink together.
     """
 
     sensor: float
@@ -372,14 +373,9 @@ class Channel:
         channel = abs(self.transimpedance_at()) * self.noise_rms()
         return float(np.hypot(self.comparator_noise, channel))
 
-    def with_injection(self, point):
-        return replace(self, dac_injection=point)
-
 
 def load(path):
     """A Channel from the model bench's params.json."""
-    import json
-
     try:
         with open(path) as handle:
             data = json.load(handle)

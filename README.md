@@ -123,6 +123,7 @@ ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
 | `make layout` | only the core's layout (Magic), build/layout/cromag_core.gds |
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
+| `make coverage`, `make sweep`, `make model-drift` | the model's records, outside CI, into build/model/ (results in doc/model.md) |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
 
 ## Repository
@@ -132,6 +133,7 @@ ten 2 ns segments, had taken 11,070 s of CPU, over the 3 hour budget.
 | xschem/ | the analog leaf cells as schematics |
 | cells/ | the top netlist cromag.spice and the sensor bench model magfet.spice |
 | benches/ | ngspice decks and the Python measurement scripts they call |
+| model/ | the Python model of the channel, its bench and the decks of its block simulations |
 | rtl/, tb/ | the search logic, its Icarus testbench and co-simulation wrapper |
 | layout/ | the core's Magic script, the EXTBlock step and the PNG renderer |
 | signoff/ | the channel's and the drawn core's configurations, the locked limits and the pending list |
