@@ -142,6 +142,7 @@ taken 11,070 s of CPU, over the 3 hour budget.
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
 | `make -j4 crossings` | the corner crossings, outside CI, into build/crossings/ (results in doc/crossings.md) |
 | `make -j2 plots` | the datasheet's plots, outside CI: their runs, the model's records, then the scripts in doc/plots/ |
+| `make coverage`, `make sweep`, `make model-drift` | the model's records, outside CI, into build/model/ (results in doc/model.md) |
 | `bash .ci/run` | CI: build, sign-off of every configuration in signoff/, tests |
 
 ## Repository
@@ -151,6 +152,7 @@ taken 11,070 s of CPU, over the 3 hour budget.
 | xschem/ | the analog leaf cells as schematics |
 | cells/ | the top netlist cromag.spice and the sensor bench model magfet.spice |
 | benches/ | ngspice decks and the Python measurement scripts they call |
+| model/ | the Python model of the channel, its bench and the decks of its block simulations |
 | rtl/, tb/ | the search logic, its Icarus testbench and co-simulation wrapper |
 | flow/ | the search logic's OpenROAD flow configuration, SDC, and the script that runs the flow and its STA |
 | layout/ | the core's Magic script, the EXTBlock step and the PNG renderer |
