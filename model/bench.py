@@ -31,8 +31,10 @@ SAME_VOLTAGE = 1e-3
 CHANNEL_SHARE_REL = 0.02
 CHANNEL_SHARE_A = 1e-9
 
-# a flip search is valid within twice its first step: 12.8 mV at the comparator
-COMPARATOR_SEARCH_SPAN = 12.8e-3
+# A flip search is valid within twice its first step, 6.4 mV at the
+# comparator, and its sixth and last decision is at the rising edge at 65 us.
+COMPARATOR_SEARCH_SPAN = 6.4e-3
+COMPARATOR_LAST_DECISION = 65e-6
 
 # seeded instances of each mismatch contributor, when a record asks for them
 MISMATCH_SEED = 1
@@ -233,15 +235,14 @@ def parse_comparator(folder):
     time, offset, clock, drain_a, drain_b = read(folder, "comparator_tran.txt", "time", "offset", "v(clk)",
                                                  "v(xcomp.xa)", "v(xcomp.xb)")
     time = time.real
-    if time[-1] < 104e-6:
+    if time[-1] < COMPARATOR_LAST_DECISION + 9e-6:
         raise BenchError(f"the comparator transient stopped at {time[-1]:g} s")
     found = float(offset.real[-1])
     if not abs(found) < COMPARATOR_SEARCH_SPAN * 0.99:
         raise BenchError(f"the comparator's flip search ran to its end ({found:g} V)")
 
-    # the last decision of the flip search, rising edge at 95 us
     supply = float(np.max(clock.real))
-    decision = decision_time(time, clock.real, drain_a.real, drain_b.real, 95e-6, supply / 2)
+    decision = decision_time(time, clock.real, drain_a.real, drain_b.real, COMPARATOR_LAST_DECISION, supply / 2)
 
     noise_f, density = read(folder, "comparator_noise.txt", "frequency", "inoise_spectrum")
     bandwidth = 1 / (2 * decision)

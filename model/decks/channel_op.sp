@@ -10,7 +10,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 25n 60u 0
+optran 1 1 1 25n 40u 0
 op
 wrdata channel_op.txt i(vsharen) i(vsharep) v(outp) v(outn)
 wrnodev channel_nodes.ic

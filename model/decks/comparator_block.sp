@@ -46,7 +46,7 @@ setplot noise1
 wrdata comparator_noise.txt inoise_spectrum
 
 save v(flip_state) v(clk) v(xcomp.xa) v(xcomp.xb)
-tran 20n 105u 0 100n
+tran 20n 75u 0 100n
 let offset = 0.1 * v(flip_state)
 wrdata comparator_tran.txt offset v(clk) v(xcomp.xa) v(xcomp.xb)
 .endc
