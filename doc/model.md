@@ -179,6 +179,12 @@ figures in brackets are those of the CI run of commit c6780d2 (README).
 | input noise, model (nA rms) | 1.063 (noise 1.063) | 1.134 (1.134) | 1.004 (1.004) |
 | CPU of the whole signoff sim (s) | 49.6 | 50.1 | 42.5 |
 
+The comparator's offset in this table was found with the nine-decision flip
+search of that commit. With the six-decision search to 1 nA that the offset
+bench uses from commit 861d095 on, the comparator block resolves 0.1 mV and
+reads -0.099, 0.099 and 0.099 mV, and the other figures are unchanged
+(`signoff sim -j 3 signoff/cromag.toml model --corner tt,ss_cold,ff_hot`).
+
 The model and the channel agree to a few parts in a million because the model
 is a decomposition of the same linear circuit at the same operating point. The
 single pole reads the bandwidth 3 to 9% low, since the buffers' gain rises to
@@ -198,7 +204,11 @@ all three corners:
 | share s1 (uA) | 0.0000027 | 0.00000041 | 0.00021 |
 | current gains a1, a2 | 0.00005, 0.0053 | 0.00008, 0.0047 | 0.0047, 0.0117 |
 
-That case was not run on the drawn core.
+The same fault as the planted one, with the 16th unit drawn in the core's
+layout as well (tests/faults/ibp_16_units.patch on commit d797ad9, the core
+extracted, `signoff sim -j 3 signoff/cromag.toml model --corner
+tt,ss_cold,ff_hot`), gave a model transimpedance of 0.697, 0.670 and
+1.068 kOhm against the channel's 0.697, 0.670 and 1.082 kOhm.
 
 ## Records
 
