@@ -1,6 +1,10 @@
-* cromag transfer: Vdiff against Iin from -2 to +2 uA, both codes at zero
+* cromag transfer: Vdiff against Iin from -2 to +2 uA with the codes held
 .include benches/channel.inc
 .include benches/static.inc
+
+* The channel bench's sensor offset and the code that its search finds at tt,
+* which is also the die of the model's long field sweep
+.param sensor_offset=0.4u code_n=48
 
 * Iin held 4 us at each level, first up from zero and then down from zero
 iin 0 fin pwl(0 0 4u 0u 4.05u 0.25u 8u 0.25u 8.05u 0.5u 12u 0.5u 12.05u 0.75u 16u 0.75u

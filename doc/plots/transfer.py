@@ -42,14 +42,14 @@ def plot(argv):
         model_iin, model_vdiff = plotting.read_csv(args.model, ("iin_ua", "vdiff_mv"))
         order = np.argsort(model_iin)
         model_iin, model_vdiff = model_iin[order], model_vdiff[order]
-        label = f"model, trimmed codes: {slope_kohm(model_iin, model_vdiff):.1f} kOhm near zero"
+        label = f"model, 0.4 uA offset trimmed: {slope_kohm(model_iin, model_vdiff):.1f} kOhm near zero"
         axes.plot(model_iin, model_vdiff, color="tab:blue", label=label)
         runs.insert(0, model_run)
         title = f"Transfer curve at {corner}"
     else:
         title = f"Transfer curve at {transistor_run.corner}, transistors only (no model sweep given)"
 
-    label = f"transistors, codes at zero: {slope_kohm(iin_ua, vdiff_mv):.1f} kOhm near zero"
+    label = f"transistors, 0.4 uA offset, code_n 48: {slope_kohm(iin_ua, vdiff_mv):.1f} kOhm near zero"
     axes.plot(iin_ua, vdiff_mv, "o", color="tab:red", markersize=4, label=label)
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.axvline(0, color="0.6", linewidth=0.8)

@@ -1,38 +1,187 @@
 # cromag datasheet
 
-cromag reads a split-drain MagFET and gives a differential voltage of about
-200 kOhm times the field-driven drain-current difference Iin = Id1 - Id2. Its
-own offset is trimmed at zero field by two 7-bit current DACs under a
-successive-approximation search. The core (mirrors, cancellation sources,
-buffers and boosters) is drawn; the other cells are schematics. Each figure
-names the run that made it and says whether the core was extracted.
+cromag is the read-out channel for a split-drain MagFET on IHP SG13G2
+(sg13_lv devices). It turns the field-driven difference of the sensor's two
+drain currents, Iin = Id1 - Id2, into a differential output voltage of about
+200 kOhm times Iin, and trims its own input offset to a few nA at zero field
+with two 7-bit current DACs, a comparator and a successive-approximation
+search. The sensor's bias current is cancelled by ratio-tracked sources, so
+only 1/16 of each 10 uA drain current reaches the amplifier, and that share
+follows the sensor bias over process, supply and temperature.
+
+The core (mirrors, cancellation sources, buffers and boosters) is drawn in
+Magic and is simulated from its extraction (capacitance only) in every
+result below. The other analog cells are schematics, and the search logic is
+SystemVerilog, co-simulated with the transistors in ngspice and taken through
+the kit's stock OpenROAD flow.
+
+## Block diagram
+
+```
+ ibias 2.5 uA -> NMOS mirror -+- tail 20 uA --------------> sensor source
+                              +- feed -> PMOS mirror -+- Ibp 9.375 uA -> d1
+                                                      +- Ibn 9.375 uA -> d2
+ sensor d1 -> regulated cascode -> outn -+  200k rppd from vdd, NMOS sinks
+        d2 -> regulated cascode -> outp -+<- followers, averaging, 5T error amplifier <- vcm 0.75 V
+                                         +<- Icalp DAC (outp), Icaln DAC (outn), 8 nA steps
+                                         +-> StrongARM comparator -> cmp -> search logic -> codes
+```
+
+Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). When Id1 rises, the buffer on d1
+takes more current through its load and outn falls. cmp is 1 when outp was
+above outn at the last rising clock edge.
 
 ## Pins
 
-| pin | direction | nominal | use |
+| pin | direction | level | driven or loaded by |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | |
-| ibias | in | 2.5 uA into the pin | reference from the chip's bias block |
-| vcm | in | 0.75 V | output common-mode reference, a gate only |
-| vgsen | out | about 0.64 V | sensor gate |
-| tail | in/out | 20 uA sink near 0.30 V | sensor source |
-| d1, d2 | in/out | about 0.51 V | sensor drains |
-| outp, outn | out | 0.75 V | outputs, 1 pF each |
-| clk | in | 100 kHz | comparator clock, decides on the rising edge |
-| cmp | out | logic | 1 when outp was above outn at the last rising edge |
-| code_p6..0, code_n6..0 | in | logic | Icalp and Icaln DAC codes, MSB first |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | the chip's analog supply |
+| ibias | in | 2.5 uA into the pin, about 0.6 V | a current source of the chip's bias block (a PMOS mirror in the benches) |
+| vcm | in | 0.75 V | a reference of 10 kOhm source resistance or less; it drives one follower gate only |
+| vgsen | out | about 0.64 V | the sensor's gate; a replica output, gate load only |
+| tail | in/out | 20 uA sink near 0.30 V | the sensor's common source |
+| d1, d2 | in/out | about 0.51 V, 10 uA each into the channel | the sensor's two drains, with up to 0.5 pF of wiring each |
+| outp, outn | out | 0.75 V common mode, 200 kOhm | 1 pF each, and the comparator inside |
+| clk | in | 100 kHz, rail to rail | the chip's controller, through 1 kOhm and 20 ns edges in the benches |
+| cmp | out | logic, vdd | the search logic |
+| code_p6..0, code_n6..0 | in | logic, vdd | the search logic; MSB first |
 
-The tail and drain voltages above are from the opmargin bench at tt and
-bias_scale 1.0 with the extracted core, in the CI run of commit 759c7bd: tail
-0.297 V, d1 and d2 0.506 V. The vgsen figure is from an earlier schematic run
-of the same bench.
+The tail, drain and output voltages are from the opmargin bench at tt and
+bias_scale 1.0 (core extracted) in the CI run named under Performance. The
+vgsen and ibias pin voltages are from an earlier schematic run of the same
+bench.
 
-The search logic (rtl/cromag_search.sv) takes clk, rst_n (asynchronous, active
-low), start and cmp, and gives both codes and done. A search begins only when
-start is seen low at one falling clock edge and high at the next. Its first
-decision picks the DAC that opposes the offset (cmp = 1 picks code_n), the next
-seven set that DAC's bits from the MSB, and done then stays high with both
-codes held until the next search. A start held high after done begins nothing.
+The search logic (rtl/cromag_search.sv) is placed beside the channel on the
+digital supply and has these ports:
+
+| port | direction | use |
+|---|---|---|
+| clk | in | the same 100 kHz clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | a search begins when start is seen low at one falling clock edge and high at the next |
+| cmp | in | the comparator's decision |
+| code_p[6:0], code_n[6:0] | out | the DAC codes |
+| done | out | high from the end of a search until the next start |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| reference ibias | 2.5 uA; the sensor bias and every share scale with it (bias_scale 0.8 to 1.2 in the benches) |
+| sensor | split-drain MagFET, 20 uA in all, its drains inside the calibration range of each other |
+| output load | 1 pF on each output |
+| clock | 100 kHz, decisions on the rising edge |
+| field during the search | zero |
+
+## Performance
+
+Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
+clone of commit 861d095 on 2026-12-21, with HOME empty. The core is simulated
+from its extraction and the rest of the channel from its schematics, on
+transistors. The model row is from the model bench of the same run, whose
+parameters come from block simulations made in that run. The margin column
+is the worst value's distance from its limit.
+
+| row | limit | tt | ss_cold | ff_hot | margin | source |
+|---|---|---|---|---|---|---|
+CI_TABLE
+
+Stretch rows are printed and gate nothing. The offset rows are the worst of
+10 fixed-seed mismatch samples at each corner, and the drift row the worst of
+5 at tt. The offset bench finds the comparator's flip by a successive
+approximation of the input current in six decisions from 32 nA down to 1 nA,
+so each offset figure is within 1 nA.
+
+## Curves
+
+### Transfer
+
+![Vdiff against Iin, model and transistors](transfer.png)
+
+The line is the model's long field sweep at tt with the codes of a search at
+zero offset, and the points are the transfer bench on transistors with both
+codes at zero (benches/transfer.sp, core extracted). The output is linear to
+about +-1.1 uA and clips where the buffer that loses current is cut off.
+With a sensor offset inside the calibration range the linear range moves
+with it, because the trim works at the outputs and leaves the offset in the
+buffer shares: with the channel bench's 0.4 uA offset the model's range at tt
+runs from -1.49 to +0.69 uA (model document, long field sweep).
+
+### Transimpedance against frequency
+
+![Transimpedance against frequency at three corners](transimpedance.png)
+
+The ac bench at tt, ss_cold and ff_hot, zero codes, core extracted. The
+output pole of the 200 kOhm loads and about 1.2 pF sets the bandwidth.
+
+### Input noise
+
+![Input-referred current noise density](noise.png)
+
+The noise bench at the three corners, referred to Iin. The sensor halves'
+flicker noise dominates below 1 kHz. The comparator is clocked and ngspice has
+no periodic noise analysis, so the comparator's own noise is only an
+estimate from .noise of its input stage (about 0.2 mV rms at its input, model
+bench), and it does not enter this figure.
+
+### Trim coverage
+
+![Trimmed offset of 10,000 model dies](coverage.png)
+
+The model's trim coverage at each corner: 10,000 dies whose mismatch comes
+from seeded instance runs of the blocks at that corner, each trimmed by the
+search with the comparator's offset and a noisy decision. All of them end
+within 30 nA.
+
+### Layout of the core
+
+![Drawn core](cromag_core_layout.png)
+
+The core is 63,369 um2. The NMOS and PMOS mirrors are common-centroid arrays
+with dummies at both ends, and the buffers and boosters are mirrored about one
+centre line (layout document).
+
+## Trim sequence
+
+The chip's controller trims the channel at zero field after power-up, and
+again whenever it wants, with rst_n, start and done. The codes stay on the
+DAC inputs until the next search.
+
+1. Hold rst_n low while the supply and ibias come up. The outputs settle
+   within 12.2 us of the start of a 10 us supply ramp at every corner
+   (start-up bench). The benches release rst_n at 22 us.
+2. Raise start for at least one clock period, changing it 1 ns to 1 us after
+   a rising clock edge. The logic sees it at the next falling edge, clears
+   both codes and lowers done.
+3. The comparator decides at each rising edge and the logic acts at the
+   falling edge after it. The first decision, with both codes at zero, picks
+   the DAC that opposes the offset (cmp = 1 picks code_n). The next seven set
+   that DAC's bits from the MSB, and each trial bit is kept while the sign has
+   not flipped.
+4. done rises at the falling edge of the eighth decision, 80 us after the
+   falling edge that saw start, and stays high with both codes held.
+
+| event | time from the falling edge that sees start |
+|---|---|
+| codes cleared, done low | 0 |
+| first decision (rising edge), DAC picked (falling edge) | 5 us, 10 us |
+| decision k of the bits, k = 1 to 7, and its code change | 5 + 10 k us, 10 + 10 k us |
+| done high, codes final | 80 us |
+
+Codes change 5 us before each decision, which leaves about 20 output time
+constants for the DAC and the outputs to settle. The flow's timing
+constraints ask the controller for rst_n and start between 1 ns and 1 us
+after a rising edge, and give the codes and done 2 us before the next rising
+edge (search logic flow document).
+
+![The search and two input steps at tt](search.png)
+
+The channel bench at tt on transistors (core extracted) with a 0.4 uA sensor
+offset: reset released at 22 us, start at 32 us, the first code change at
+50 us, done near 120 us, then Iin steps of +0.5 uA and -0.5 uA. The search
+ends on code_n 48, and the steps read about 197 kOhm.
 
 ## Operation
 
@@ -42,12 +191,12 @@ by 117 kOhm of rppd and cascoded, so each supplies 15/16 of a sensor half's
 10 uA. The remaining 0.625 uA a side flows through a regulated cascode: a
 booster NMOS with its gate on the drain drives the buffer's gate, which divides
 the buffer's input resistance by the booster's gain. Without it the sensor
-half's own 250 kOhm of drain resistance took a fifth of the signal (see
-doc/failures/cromag_core-current-gain.md). The boosters' sources sit on vbs,
-which the bias cell holds one booster gate-source voltage below a replica of
-the sensor's saturation edge, so the sensor halves keep 50 to 70 mV past
-their edge at every corner. 0.15 pF of MIM on each booster output sets the
-loop's phase margin with 0.5 pF of wiring on each drain.
+half's own 250 kOhm of drain resistance took a fifth of the signal
+(design-failure note on the core's current gain). The boosters' sources sit on
+vbs, which the bias cell holds one booster gate-source voltage below a replica
+of the sensor's saturation edge, so the sensor halves keep 50 to 70 mV past
+their edge at the sign-off corners. 0.15 pF of MIM on each booster output sets
+the loop's phase margin with 0.5 pF of wiring on each drain.
 
 Each output has a 200 kOhm rppd to vdd and a cascoded NMOS sink. Source
 followers on both outputs and on vcm, a 600 kOhm averaging network and a
@@ -57,14 +206,77 @@ latch reads the outputs once a clock period.
 
 ## Noise contributors
 
-The channel's input-referred noise from 1 Hz to 1 kHz is given in the results
-table of the README. Its split was taken from a block-level .noise run of the
-core and bias with ideal 200 kOhm loads at tt, made while designing the first
-cut with plain common-gate buffers and 266 kOhm of degeneration (schematic):
-sensor halves 1.02 nA, Ibp and Ibn 0.14 nA, their degeneration 0.03 nA,
-buffers 0.02 nA, loads 0.02 nA, 1.04 nA in all. The sensor's own flicker noise
-dominates. The degeneration is now 117 kOhm, which leaves the cascodes room at
-1.08 V, and the channel's noise at tt rose from 1.046 to 1.063 nA (CI runs of
-commits 23f8c0b and 759c7bd, extracted core). The split has not been run
-again with it. The tail, the feed and the bias cell add nothing to the
-differential noise.
+The channel's input-referred noise from 1 Hz to 1 kHz is given in the
+performance table. Its split was taken from a block-level .noise run of the
+core and bias with ideal 200 kOhm loads at tt, made while the first cut with
+plain common-gate buffers and 266 kOhm of degeneration was designed
+(schematic): sensor halves 1.02 nA, Ibp and Ibn 0.14 nA, their degeneration
+0.03 nA, buffers 0.02 nA, loads 0.02 nA, 1.04 nA in all. The sensor's own
+flicker noise dominates. The degeneration is now 117 kOhm, and the channel's
+noise at tt rose from 1.046 to 1.063 nA (CI runs of commits 23f8c0b and
+759c7bd, extracted core). The split has not been run again. The model's
+block noise (core block against the output-node block) gives the same
+1.063 nA at tt (model document).
+
+## Search logic implementation
+
+The search is 25 registers, 177 cells on a 124 um square die after the stock
+OpenROAD flow for ihp-sg13g2, and OpenSTA times it at the slow Liberty
+(1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5% derate. Figures from
+the flow bench of the CI run named under Performance:
+
+FLOW_TABLE
+
+## Corner crossings
+
+The sign-off corners move process, supply, temperature and the passives
+together, so each block's shortest bench was also run once at the crossings
+that the specification's ranges allow (`make -j4 crossings` on commit 759c7bd,
+core extracted, crossings document). Every locked limit holds at every
+crossing:
+
+| crossing | vcm_error (mV) | cal. range (uA) | start-up (us) | booster PM (deg) | sensor margin (mV) |
+|---|---|---|---|---|---|
+| limit or bound | at most 30 | at least 0.9 | at most 50 | at least 55 | at least 50 |
+| ss, 1.08 V, 85 C | 6.30 | 1.045 | 12.8 | 64.8 | 54.1 |
+| ff, 1.32 V, -20 C | 2.23 | 1.050 | 10.5 | 59.9 | 50.5 |
+| ff, 1.08 V, 85 C, res wcs | 16.21 | 1.085 | 12.2 | 64.1 | **49.6** |
+| sf, 1.2 V, 27 C | 1.89 | 1.046 | 11.5 | 62.2 | 55.1 |
+| fs, 1.2 V, 27 C | 1.54 | 1.046 | 11.4 | 62.1 | 51.9 |
+| ss, 1.08 V, -20 C, res bcs | 2.46 | 1.026 | 11.3 | 62.0 | 51.6 |
+| ff, 1.32 V, 85 C, res wcs | 1.67 | 1.098 | 11.8 | 63.1 | 57.7 |
+
+The common-mode error and the sensor margin are the worst over bias_scale 0.8,
+1.0 and 1.2. The crossings were run before the changes that shortened the
+benches for CI (shorter power-up and flip search), which do not touch the
+circuit.
+
+## Not simulated or not met
+
+- The sensor halves at ff, 1.08 V, 85 C keep 49.6 to 49.8 mV past their
+  saturation edge, up to 0.4 mV short of the project's own 50 mV bound (corner
+  crossings). The attempts are in the design-failure note on the input
+  stack's headroom.
+- Common-mode rejection at 1 kHz, a stretch row, is missed: CMRR_FIGURE
+  worst over 10 samples against 60 dB (design-failure note on common-mode
+  rejection).
+- The search nulls the comparator's decision, not the output. The latch's
+  own offset (about 3.8 mV sigma of the input pair, model) stays at the
+  output after the search, so the output can be up to about 50 nA from its
+  null at the input while the flip row reads a few nA (design review of the
+  corners and the drawn core). The flip row is the specification's definition
+  of the trimmed offset and is met.
+- The DACs trim at the outputs, so a sensor offset stays in the buffer shares
+  and narrows the linear range on one side. Near the end of the calibration
+  range (0.9 uA) the starved buffer carries under 0.1 uA and a +0.5 uA step
+  reads below 140 kOhm (same review). The benches judge offsets up to 0.4 uA.
+- Noise is from .noise only. The comparator's noise is an estimate, and no
+  bench adds noise to a transient.
+- The model's transfer is straight between hard clips, its bandwidth is a
+  single pole (3 to 9% below the ac bench), and its mismatch leaves out the
+  buffers, boosters, bias cell, common-mode loop, DAC switches and the latch
+  (model document).
+- The search logic's layout has no DRC or LVS run of its own, and its STA
+  uses the flow's single extraction at both Liberty corners (search logic flow
+  document).
+- The chopping of the sensor bias and the three sensor axes are not built.

@@ -39,7 +39,9 @@ time. Each bit is read at 0.5 V as in the bench's own measurements, so a code
 can show a one-point spike where its bits change a few ns apart (at 70 us in
 the tt run).
 
-The transfer bench holds both codes at zero and steps Iin through 17 levels
+The transfer bench gives the sensor the channel bench's 0.4 uA offset, holds
+code_n at 48 (the code that the channel bench's search finds at tt, and the
+model's for the same die) and steps Iin through 17 levels
 of 4 us, from 0 up to +2 uA and then from -0.25 down to -2 uA, after the same
 40 us power-up (optran) as the ac bench. It reads Vdiff over the last 0.75 us
 of each level and prints the largest change from the 0.75 us before as
