@@ -82,11 +82,32 @@ clone of commit 861d095 on 2026-12-21, with HOME empty. The core is simulated
 from its extraction and the rest of the channel from its schematics, on
 transistors. The model row is from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column
-is the worst value's distance from its limit.
+is the worst value's distance from its limit. The model's agreement row is
+judged at tt only, and its ss_cold and ff_hot figures are those that the
+model bench printed there.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-CI_TABLE
+| transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | 39.7 kOhm | extracted |
+| channel step Vdiff/Iin after the search, 0.4 uA sensor offset | at least 140 kOhm | 197.4 | 216.2 | 178.9 | 38.9 kOhm | extracted |
+| bandwidth, 1 pF on each output | at least 200 kHz | 675.3 | 557.3 | 841.9 | 357.3 kHz | extracted |
+| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 7.0 | 9.0 | 21.0 nA | extracted |
+| offset before the search, worst of 10 samples | reported | 126.6 nA | 147.3 nA | 110.5 nA | | extracted |
+| output offset at zero codes, worst of 10 samples | reported | 24.1 mV | 30.0 mV | 19.1 mV | | extracted |
+| calibration range, each DAC | at least 0.9 uA | 1.046 | 1.025 | 1.098 | 0.125 uA | extracted |
+| output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.68 | 3.81 | 2.75 | 26.2 mV | extracted |
+| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.063 | 1.134 | 1.004 | 0.866 nA | extracted |
+| common-mode loop phase margin | at least 55 deg | 66.2 | 67.9 | 65.7 | 10.7 deg | extracted |
+| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 62.1 | 62.5 | 62.7 | 7.1 deg | extracted |
+| supply current, sensor and ibias included | at most 70 uA | 48.3 | | | 21.7 uA | extracted |
+| start-up after a 10 us supply ramp | at most 50 us | 11.4 | 12.2 | 11.0 | 37.8 us | extracted |
+| model transimpedance against the channel's | at most 5% | 0.00004 | 0.0002 | 0.0003 | 5.0% | model |
+| model transimpedance (the project's own row) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | 39.7 kOhm | model |
+| offset at 0 C and 70 C after a 27 C trim, worst of 5 samples (stretch) | at most 40 nA | 11.0 | | | 29.0 nA | extracted |
+| common-mode rejection at 1 kHz, worst of 10 samples (stretch) | at least 60 dB | 47.2 | | | missed by 12.9 dB | extracted |
+| smaller buffer share over mismatch, 10 samples (the project's own) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | 0.274 uA | extracted |
+| smaller buffer margin during the search (the project's own) | at least 0 mV | 88.4 | 154.1 | 0.17 | 0.17 mV | extracted |
+| core area | reported | 63,369 um2 | | | | layout |
 
 Stretch rows are printed and gate nothing. The offset rows are the worst of
 10 fixed-seed mismatch samples at each corner, and the drift row the worst of
@@ -100,14 +121,14 @@ so each offset figure is within 1 nA.
 
 ![Vdiff against Iin, model and transistors](transfer.png)
 
-The line is the model's long field sweep at tt with the codes of a search at
-zero offset, and the points are the transfer bench on transistors with both
-codes at zero (benches/transfer.sp, core extracted). The output is linear to
-about +-1.1 uA and clips where the buffer that loses current is cut off.
-With a sensor offset inside the calibration range the linear range moves
-with it, because the trim works at the outputs and leaves the offset in the
-buffer shares: with the channel bench's 0.4 uA offset the model's range at tt
-runs from -1.49 to +0.69 uA (model document, long field sweep).
+Both curves are for the channel bench's die at tt: a 0.4 uA geometric sensor
+offset, trimmed by the search to code_n 48. The line is the model's long field
+sweep and the points are the transfer bench on transistors with code_n held at
+48 (benches/transfer.sp, core extracted). The output clips where the buffer
+that loses current is cut off. The trim works at the outputs and leaves the
+sensor offset in the buffer shares, so the linear range is not centred: the
+model's runs from -1.49 to +0.69 uA at tt, and about +-1.1 uA without a sensor
+offset (model document, long field sweep).
 
 ### Transimpedance against frequency
 
@@ -225,7 +246,17 @@ OpenROAD flow for ihp-sg13g2, and OpenSTA times it at the slow Liberty
 (1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5% derate. Figures from
 the flow bench of the CI run named under Performance:
 
-FLOW_TABLE
+| figure | limit | value |
+|---|---|---|
+| violations left after detailed routing | 0 | 0 |
+| worst setup slack, slow | at least 0 ns | 2999.0 ns |
+| worst hold slack, slow | at least 0 ns | 0.369 ns |
+| worst setup slack, fast | at least 0 ns | 2999.5 ns |
+| worst hold slack, fast | at least 0 ns | 0.097 ns |
+
+The setup slack is large because the codes have microseconds to reach the
+DACs. The worst hold path is the done register into itself at the fast
+corner.
 
 ## Corner crossings
 
@@ -257,19 +288,22 @@ circuit.
   saturation edge, up to 0.4 mV short of the project's own 50 mV bound (corner
   crossings). The attempts are in the design-failure note on the input
   stack's headroom.
-- Common-mode rejection at 1 kHz, a stretch row, is missed: CMRR_FIGURE
+- Common-mode rejection at 1 kHz, a stretch row, is missed: 47.2 dB
   worst over 10 samples against 60 dB (design-failure note on common-mode
   rejection).
 - The search nulls the comparator's decision, not the output. The latch's
   own offset (about 3.8 mV sigma of the input pair, model) stays at the
   output after the search, so the output can be up to about 50 nA from its
-  null at the input while the flip row reads a few nA (design review of the
-  corners and the drawn core). The flip row is the specification's definition
+  null at the input while the flip row reads a few nA (review runs on copies
+  of the offset and channel benches, core extracted, cromag architecture,
+  review of the corners and the drawn core). The flip row is the specification's definition
   of the trimmed offset and is met.
 - The DACs trim at the outputs, so a sensor offset stays in the buffer shares
   and narrows the linear range on one side. Near the end of the calibration
   range (0.9 uA) the starved buffer carries under 0.1 uA and a +0.5 uA step
-  reads below 140 kOhm (same review). The benches judge offsets up to 0.4 uA.
+  reads 136.8 kOhm at tt and 126.5 kOhm at ff_hot (channel bench with a
+  0.9 uA sensor offset, same review). The benches judge offsets up to
+  0.4 uA.
 - Noise is from .noise only. The comparator's noise is an estimate, and no
   bench adds noise to a transient.
 - The model's transfer is straight between hard clips, its bandwidth is a
