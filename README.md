@@ -30,52 +30,50 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a clean clone
-of commit c6780d2 on 2026-12-21, with HOME empty. signoff/cromag.toml ended in
-SIGNOFF OPEN, signoff/cromag_core.toml in SIGNOFF PASS, and the 51 tests
-passed. The core (cromag_core) is simulated from its drawn layout, extracted
-by Magic with capacitance only, in every row; the other cells are schematics.
-Rows marked pending are in signoff/pending with their reason.
+Every figure below comes from the CI run of `bash .ci/run` on a clean clone of
+commit 861d095 on 2026-12-21, with HOME empty and shared/ beside it.
+signoff/cromag.toml and signoff/cromag_core.toml both ended in SIGNOFF PASS,
+with every planted fault caught, and the 172 tests passed. The core
+(cromag_core) is simulated from its drawn layout, extracted by Magic with
+capacitance only, in every row; the other cells are schematics. The datasheet
+(doc/datasheet.md) gives the same figures with their margins, the curves and
+the trim sequence.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 197.4 | 216.2 | 178.9 | met |
 | transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | met |
-| bandwidth (ac) | at least 200 kHz | 677.6 | 560.7 | 844.1 | met |
-| offset after the search, worst of 10 samples | at most 30 nA | 7.7 | 7.2 | 8.7 | met |
-| offset before trim, worst of 10 samples, reported | none | 126.3 nA | 148.1 nA | 110.7 nA | stretch |
+| bandwidth (ac) | at least 200 kHz | 675.3 | 557.3 | 841.9 | met |
+| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 7.0 | 9.0 | met |
+| offset before trim, worst of 10 samples, reported | none | 126.6 nA | 147.3 nA | 110.5 nA | stretch |
 | output offset at zero codes, worst of 10 samples | none | 24.1 mV | 30.0 mV | 19.1 mV | stretch |
-| offset at 0 C and 70 C after a trim at 27 C, worst of 5 samples | at most 40 nA | 11.2 |  |  | met (stretch) |
+| offset at 0 C and 70 C after a trim at 27 C, worst of 5 samples | at most 40 nA | 11.0 |  |  | met (stretch) |
 | calibration range, each DAC | at least 0.9 uA | 1.046 | 1.025 | 1.098 | met |
 | output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.68 | 3.81 | 2.75 | met |
 | input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.063 | 1.134 | 1.004 | met |
-| CM loop phase margin | at least 55 deg | 66.2 | 67.8 | 65.7 | met |
+| CM loop phase margin | at least 55 deg | 66.2 | 67.9 | 65.7 | met |
 | booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 62.1 | 62.5 | 62.7 | met |
 | supply current with sensor and ibias | at most 70 uA | 48.3 |  |  | met |
 | start-up after a 10 us ramp | at most 50 us | 11.4 | 12.2 | 11.0 | met |
-| common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 47.1 |  |  | stretch, missed |
+| model transimpedance against the channel's (model bench) | at most 5% | 0.00004 | | | met |
+| common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 47.2 |  |  | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
+| violations after detailed routing of the search logic | 0 | 0 | | | met |
+| worst setup and hold slack at slow, 5% derate | at least 0 ns | 2999.0, 0.369 | | | met |
+| worst setup and hold slack at fast, 5% derate | at least 0 ns | 2999.5, 0.097 | | | met |
 | core area (drawn) | none | 63,369 um2 | | | reported |
 | smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | met |
-| model agreement | | | | | not built |
 
-The search logic's flow rows are judged at tt only, because the flow runs
-once and times the slow and fast Liberty corners itself. They are not from the
-CI run above but from `signoff sim signoff/cromag.toml flow --corner tt` on
-commit 01e1224 (search logic flow document).
+The flow rows are judged at tt only, because the flow runs once and times the
+slow and fast Liberty corners itself (search logic flow document). The model
+bench prints its agreement at every corner, 0.0002% at ss_cold and 0.0003% at
+ff_hot, and the model document explains why it is so close.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| violations left after detailed routing of the search logic | at most 0 | 0 | met |
-| worst setup slack at slow with a 5% derate | at least 0 ns | 2998.996 | met |
-| worst hold slack at slow with a 5% derate | at least 0 ns | 0.369 | met |
-| worst setup slack at fast with a 5% derate | at least 0 ns | 2999.524 | met |
-| worst hold slack at fast with a 5% derate | at least 0 ns | 0.097 | met |
-
-The project's own rows, from the CI run:
+The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| model transimpedance (model bench) | at least 140 kOhm | 198.1 | 216.9 | 179.7 |
 | smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.424 | 0.444 | 0.432 |
 | smaller buffer share over mismatch, 10 samples | at least 0.1 uA | 0.374 | 0.376 | 0.399 |
 | smaller buffer margin during the search (channel bench) | at least 0 mV | 88.4 | 154.1 | 0.2 |
@@ -92,14 +90,22 @@ which run outside CI, every margin holds except the sensor halves at 1.08 V,
 85 C and fast process, which are up to 0.4 mV short of 50 mV (crossings
 document, and signoff/pending).
 
+The planted faults, each a patch under tests/faults whose first lines say it
+is a deliberate test bug, and what catches them in CI:
+
+| fault | caught by |
+|---|---|
+| CMFB error amplifier with its inputs swapped | vcm_error |
+| Ibp of 16 units in place of 15, in the schematic and drawn in the layout | model_transimpedance (0.7 to 1.1 kOhm) |
+| a search that keeps a trial bit it should clear | logic_bench |
+| an Ibn unit's cascode drain strapped to d1 in the layout | LVS (cromag_core.toml) |
+
 The offset bench finds the comparator's flip by a successive approximation of
 the input current, six decisions from 32 nA down to 1 nA, so each offset
 figure is within 1 nA. The untrimmed offset is the found code times the DAC
-unit plus the signed trimmed flip. Some offset and drift runs used to stop with
-a time step too small a few ns into a clock edge. The clock's edges are now
-built from 4 ns segments, and all 30 offset runs and all five drift runs
-complete (design-failure note on the offset runs that stopped at a clock
-edge).
+unit plus the signed trimmed flip. The clock's edges are built from 4 ns
+segments, and all 30 offset runs and all five drift runs complete
+(design-failure note on the offset runs that stopped at a clock edge).
 
 ## Set-up and use
 
