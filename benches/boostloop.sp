@@ -22,18 +22,18 @@ iprobe1 0 d1 dc 0 ac {tian_i1}
 vprobe2 d2 sense2 dc 0 ac {tian_v2}
 iprobe2 0 d2 dc 0 ac {tian_i2}
 
-* operating point by a 40 us power-up transient (optran), given again after each reset
+* operating point as in the ac bench (optran), given again after each reset
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-optran 0 0 0 100n 40u 0
+optran 1 1 1 100n 40u 0
 ac dec 50 1k 1g
 alterparam tian_v1=0
 alterparam tian_i1=1
 reset
-optran 0 0 0 100n 40u 0
+optran 1 1 1 100n 40u 0
 ac dec 50 1k 1g
 let vx1 = ac1.v(d1)
 let ix1 = ac1.i(vprobe1)
@@ -44,12 +44,12 @@ wrdata boostloop_side1.txt vx1 ix1 vx2 ix2
 alterparam tian_i1=0
 alterparam tian_v2=1
 reset
-optran 0 0 0 100n 40u 0
+optran 1 1 1 100n 40u 0
 ac dec 50 1k 1g
 alterparam tian_v2=0
 alterparam tian_i2=1
 reset
-optran 0 0 0 100n 40u 0
+optran 1 1 1 100n 40u 0
 ac dec 50 1k 1g
 let vx1 = ac3.v(d2)
 let ix1 = ac3.i(vprobe2)

@@ -8,9 +8,9 @@
 * search that trimmed it: about 49 DAC steps, under half the calibration range
 .param sensor_offset=0.4u
 
-* zero field through the search (done near 120 us), then +0.5 uA and -0.5 uA,
+* zero field through the search (done near 110 us), then +0.5 uA and -0.5 uA,
 * each step halfway between a falling and a rising clock edge
-iin 0 fin pwl(0 0 142.5u 0 142.55u 0.5u 172.5u 0.5u 172.55u -0.5u)
+iin 0 fin pwl(0 0 132.5u 0 132.55u 0.5u 162.5u 0.5u 162.55u -0.5u)
 
 .include benches/dac_unit.inc
 
@@ -21,7 +21,7 @@ save v(outp) v(outn) v(done) i(vunit_replica)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + @n.xbuffer1_replica.nsg13_lv_nmos[vds] @n.xbuffer1_replica.nsg13_lv_nmos[vdss]
 + @n.xbuffer2_replica.nsg13_lv_nmos[vds] @n.xbuffer2_replica.nsg13_lv_nmos[vdss]
-tran 100n 200u 0 250n uic
+tran 100n 190u 0 250n uic
 let vdiff = v(outp) - v(outn)
 
 * search waveform for the datasheet, with each logic level read at 0.5 V as below
@@ -33,13 +33,13 @@ set wr_vecnames
 wrdata channel.txt vdiff done_logic code_p_word code_n_word
 
 * codes the search left
-meas tran done_at find v(done) at=135u
+meas tran done_at find v(done) at=125u
 let code_p = 0
 let code_n = 0
 let weight = 64
 foreach bit 6 5 4 3 2 1 0
-  meas tran bit_p find v(code_p$bit) at=135u
-  meas tran bit_n find v(code_n$bit) at=135u
+  meas tran bit_p find v(code_p$bit) at=125u
+  meas tran bit_n find v(code_n$bit) at=125u
   let code_p = code_p + weight * (bit_p gt 0.5)
   let code_n = code_n + weight * (bit_n gt 0.5)
   let weight = weight / 2
@@ -52,19 +52,19 @@ echo "code_n = $&code_n"
 * smaller buffer margin from the start of the search to the falling edge after it
 let margin1 = @n.xbuffer1_replica.nsg13_lv_nmos[vds] - @n.xbuffer1_replica.nsg13_lv_nmos[vdss]
 let margin2 = @n.xbuffer2_replica.nsg13_lv_nmos[vds] - @n.xbuffer2_replica.nsg13_lv_nmos[vdss]
-meas tran low1 min margin1 from=32u to=130u
-meas tran low2 min margin2 from=32u to=130u
+meas tran low1 min margin1 from=22u to=120u
+meas tran low2 min margin2 from=22u to=120u
 let buffer_margin_mv = 1e3 * (low1 * (low1 lt low2) + low2 * (low1 ge low2))
 echo "buffer_margin_mv = $&buffer_margin_mv"
 
 * each level read between a falling and the next rising clock edge
-meas tran trimmed avg vdiff from=131u to=134u
-meas tran high avg vdiff from=161u to=164u
-meas tran low avg vdiff from=191u to=194u
+meas tran trimmed avg vdiff from=121u to=124u
+meas tran high avg vdiff from=151u to=154u
+meas tran low avg vdiff from=181u to=184u
 let rt = (high - low) / 1u
 
 * residual after the search, in output DAC steps
-meas tran unit_current avg i(vunit_replica) from=131u to=134u
+meas tran unit_current avg i(vunit_replica) from=121u to=124u
 let dac_unit = unit_current / 64
 let null_steps = abs(trimmed) / (dac_unit * rt)
 echo "null_steps = $&null_steps"

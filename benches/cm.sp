@@ -1,4 +1,4 @@
-* cromag cm: output common mode for 60 us after the outputs are let go from vdd and from 0 V
+* cromag cm: output common mode for 50 us after the outputs are let go from vdd and from 0 V
 .include benches/channel.inc
 .include benches/static.inc
 .param supply_ramp=1
@@ -6,11 +6,11 @@
 iin 0 fin dc 0
 
 * The outputs are held at cm_start (ramped with the supply) through 1 kOhm
-* while the channel powers up from zero, then let go at 30 us, so every other
+* while the channel powers up from zero, then let go at 20 us, so every other
 * node starts from its working state. An operating point with the outputs set
 * by .ic did not always converge at ss_cold, and ngspice's fallback to a
 * transient then drops the .ic without an error.
-.param cm_start={vdd} release=30u
+.param cm_start={vdd} release=20u
 vhold hold 0 pwl(0 1 {release} 1 {release+100n} 0)
 vhold_level hold_level 0 pwl(0 {cm_start*(1-supply_ramp)} 10u {cm_start})
 bholdp outp hold_level i = v(hold) * v(outp, hold_level) / 1k
@@ -22,14 +22,14 @@ save v(outp) v(outn) i(vsharen) i(vsharep)
 set wr_singlescale
 set wr_vecnames
 
-tran 50n 90u 0 100n uic
+tran 50n 70u 0 100n uic
 let share1 = i(vsharen)
 let share2 = i(vsharep)
 wrdata cm_high.txt v(outp) v(outn) share1 share2
 
 alterparam cm_start=0
 reset
-tran 50n 90u 0 100n uic
+tran 50n 70u 0 100n uic
 let share1 = i(vsharen)
 let share2 = i(vsharep)
 wrdata cm_low.txt v(outp) v(outn) share1 share2

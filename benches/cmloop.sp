@@ -15,15 +15,15 @@ xdut vdd 0 ibias vcm vgsen tail d1 d2 outp outn clk cmp
 vprobe vcmfb_drive vcmfb_load dc 0 ac {tian_v}
 iprobe 0 vcmfb_drive dc 0 ac {tian_i}
 
-* operating point by a 40 us power-up transient (optran), as in the ac bench
+* operating point as in the ac bench (optran)
 .control
 set num_threads=1
-optran 0 0 0 25n 40u 0
+optran 1 1 1 25n 40u 0
 ac dec 50 1 1g
 alterparam tian_v=0
 alterparam tian_i=1
 reset
-optran 0 0 0 25n 40u 0
+optran 1 1 1 25n 40u 0
 ac dec 50 1 1g
 let vx1 = ac1.v(vcmfb_drive)
 let ix1 = ac1.i(vprobe)

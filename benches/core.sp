@@ -15,8 +15,8 @@ vsharep outp outp_core 0
 
 .control
 set num_threads=1
-* the operating point is the end of a 40 us power-up, found at this corner and sample
-optran 0 0 0 100n 40u 0
+* operating point at this corner and sample as in the ac bench (optran)
+optran 1 1 1 100n 40u 0
 op
 let share_min_ua = 1e6 * min(i(vsharen), i(vsharep))
 echo "share_min_ua = $&share_min_ua"

@@ -29,7 +29,7 @@ set wr_vecnames
 save v(vdd) v(done) v(flip_state)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
-tran 100n 126u 0 250n uic
+tran 100n 116u 0 250n uic
 wrdata drift_search.txt v(vdd) v(done)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
@@ -39,8 +39,8 @@ let code_p = 0
 let code_n = 0
 let weight = 64
 foreach bit 6 5 4 3 2 1 0
-  meas tran bit_p find v(code_p$bit) at=125u
-  meas tran bit_n find v(code_n$bit) at=125u
+  meas tran bit_p find v(code_p$bit) at=115u
+  meas tran bit_n find v(code_n$bit) at=115u
   let code_p = code_p + weight * (bit_p gt 0.5)
   let code_n = code_n + weight * (bit_n gt 0.5)
   let weight = weight / 2

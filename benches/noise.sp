@@ -4,10 +4,10 @@
 
 iin 0 fin dc 0 ac 1
 
-* operating point by a 40 us power-up transient (optran), as in the ac bench
+* operating point as in the ac bench (optran)
 .control
 set num_threads=1
-optran 0 0 0 25n 40u 0
+optran 1 1 1 25n 40u 0
 noise v(outp,outn) iin dec 50 1 1k
 setplot noise1
 set wr_singlescale

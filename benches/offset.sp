@@ -2,7 +2,7 @@
 .include benches/channel.inc
 .include benches/search.inc
 .include benches/flip.inc
-.param supply_ramp=1 flip_start=120u
+.param supply_ramp=1 flip_start=110u
 
 * A relative tolerance of 1e-3 halves the time points of these long runs. At
 * ss_cold, samples 3 and 9 gave the same codes and flips as with 1e-4, to 1 pA.
@@ -16,17 +16,17 @@ save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + i(vsharen) i(vsharep)
-tran 100n 181u 0 250n uic
+tran 100n 171u 0 250n uic
 
 * output offset at zero input and zero codes, between clock edges
 let vdiff = v(outp) - v(outn)
-meas tran zero avg vdiff from=41u to=44u
+meas tran zero avg vdiff from=31u to=34u
 let output_mv = 1e3 * abs(zero)
 echo "output_mv = $&output_mv"
 
 * smaller buffer share at zero input
-meas tran share1 find i(vsharen) at=44u
-meas tran share2 find i(vsharep) at=44u
+meas tran share1 find i(vsharen) at=34u
+meas tran share2 find i(vsharep) at=34u
 let share_min_ua = 1e6 * (share1 * (share1 lt share2) + share2 * (share1 ge share2))
 echo "share_min_ua = $&share_min_ua"
 

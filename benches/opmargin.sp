@@ -30,11 +30,10 @@ xibn_replica ibn_drain ibp_gate ibn_source vdd sg13_lv_pmos w=6u l=6u ng=1 m=1
 edrain_ibn_cascode ibn_cascode_drain 0 d2 0 1
 xibn_cascode_replica ibn_cascode_drain ibp_cascode_gate ibn_drain vdd sg13_lv_pmos w=10u l=1u ng=1 m=1
 
-* Operating point by a 40 us power-up transient (optran), as in the ac bench.
-* Newton from nothing does not converge at ss_cold.
+* operating point as in the ac bench (optran)
 .control
 set num_threads=1
-optran 0 0 0 25n 40u 0
+optran 1 1 1 25n 40u 0
 op
 
 define margin(drain, edge) 1e3 * (drain - edge)

@@ -1,7 +1,7 @@
 * search logic in co-simulation, with the bench's clock, reset and start
 * The logic sees a start at the first falling edge with start high.
 .include benches/search_cosim.inc
-.param reset_release=22u start_rise=32u
+.param reset_release=12u start_rise=22u
 
 .param clock_high={vdd}
 .include benches/clock.inc
