@@ -172,7 +172,7 @@ DAC inputs until the next search.
 
 1. Hold rst_n low while the supply and ibias come up. The outputs settle
    within 12.2 us of the start of a 10 us supply ramp at every corner
-   (start-up bench). The benches release rst_n at 22 us.
+   (start-up bench). The benches release rst_n at 12 us.
 2. Raise start for at least one clock period, changing it 1 ns to 1 us after
    a rising clock edge. The logic sees it at the next falling edge, clears
    both codes and lowers done.
@@ -200,8 +200,8 @@ edge (search logic flow document).
 ![The search and two input steps at tt](search.png)
 
 The channel bench at tt on transistors (core extracted) with a 0.4 uA sensor
-offset: reset released at 22 us, start at 32 us, the first code change at
-50 us, done near 120 us, then Iin steps of +0.5 uA and -0.5 uA. The search
+offset: reset released at 12 us, start at 22 us, the first code change at
+40 us, done near 110 us, then Iin steps of +0.5 uA and -0.5 uA. The search
 ends on code_n 48, and the steps read about 197 kOhm.
 
 ## Operation
