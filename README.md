@@ -31,7 +31,7 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on a clean clone of
-commit 861d095 on 2026-12-21, with HOME empty and shared/ beside it.
+commit 78a260a on 2026-12-21, with HOME empty and shared/ beside it.
 signoff/cromag.toml and signoff/cromag_core.toml both ended in SIGNOFF PASS,
 with every planted fault caught, and the 172 tests passed. The core
 (cromag_core) is simulated from its drawn layout, extracted by Magic with
@@ -122,22 +122,25 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-CPU time of each bench's run at tt, one ngspice thread, taken from its run
-folder's file times in the same CI run, with eight runs at a time on eight
-cores: ac 50 to 88 s for each sample, boostloop 55 s, calrange 14 s, channel
-152 s, cm 42 to 46 s for each bias_scale, cmloop 67 s, noise 29 s, opmargin 37
-to 40 s for each bias_scale, startup 92 s, supply 112 s, offset 86 to 110 s and
-drift 196 to 213 s for each sample, and the core bench of cromag_core.toml 4
-to 12 s for each sample. The mismatch benches repeat their run for every
-sample (10 at each of three corners for offset and the core bench, 10 at tt
-for ac, 5 at tt for drift). The benches that need a DC solution take it from a
-60 us power-up inside the same ngspice run (optran), which is most of their
-time. The whole CI run took 1052 s of wall time and 7822 s of CPU time (user
-and system) on 8 cores. The flow bench, which that run did not have yet,
-took 150 s of wall time and 153 s of CPU time (131 s user, 22 s system) on
-one thread of an 8-core machine, in its `signoff sim` run on commit 01e1224.
-The CI run of commit 759c7bd, with the clock edges in ten 2 ns segments, had
-taken 11,070 s of CPU, over the 3 hour budget.
+Wall time of each bench's run in the CI run of commit 78a260a, taken from its
+run folder's file times, with eight runs at a time on eight cores and one
+ngspice thread each: ac 21 to 35 s, boostloop 44 to 59 s, calrange 31 s,
+channel 278 to 307 s, cm 64 to 83 s for each bias_scale, cmloop 26 to 33 s,
+drift 194 to 230 s, flow 143 s, model 34 to 37 s, noise 11 to 18 s, offset
+127 to 176 s, opmargin 13 to 17 s, startup 121 to 135 s, supply 125 s, and
+the core bench of cromag_core.toml 4 to 12 s. The mismatch benches repeat
+their run for every sample (10 at each of three corners for offset and the
+core bench, 10 at tt for ac, 5 at tt for drift). The whole CI run took
+1,529 s of wall time and 9,737 s of CPU time (9,662 s user, 75 s system) on
+an 8-core machine with a 2.0 GHz Xeon. That is under 3 hours but over the
+7,000 s that CI is held to; the offset bench alone is about half of it
+(design-failure note on CI time). The CI run of commit 861d095, before the
+static benches found their operating points by gmin stepping, had taken
+12,375 s of CPU and 48 minutes.
+
+The flow runs on one core inside signoff, which sets OMP_NUM_THREADS to 1. By
+hand, `make flow` on 8 cores took 112 s of wall time and 156 s of CPU time
+(135 s user, 21 s system) on commit 78a260a, with the same figures.
 
 | command | does |
 |---|---|

@@ -78,7 +78,7 @@ digital supply and has these ports:
 ## Performance
 
 Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
-clone of commit 861d095 on 2026-12-21, with HOME empty. The core is simulated
+clone of commit 78a260a on 2026-12-21, with HOME empty. The core is simulated
 from its extraction and the rest of the channel from its schematics, on
 transistors. The model row is from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column
