@@ -117,6 +117,10 @@ so each offset figure is within 1 nA.
 
 ## Curves
 
+The five figures below were drawn by `make -j4 plots` at commit 5ab83cc, whose
+circuits and benches are those of the CI run named above. Each names its
+source under the plot.
+
 ### Transfer
 
 ![Vdiff against Iin, model and transistors](transfer.png)
@@ -154,7 +158,8 @@ bench), and it does not enter this figure.
 The model's trim coverage at each corner: 10,000 dies whose mismatch comes
 from seeded instance runs of the blocks at that corner, each trimmed by the
 search with the comparator's offset and a noisy decision. All of them end
-within 30 nA.
+within 30 nA, with a trimmed sigma of 4.9 to 5.2 nA and a worst die of 14.6 nA
+(model document, trim coverage).
 
 ### Layout of the core
 

@@ -252,6 +252,12 @@ noise dominates the channel's noise.
 | largest code_p, code_n | 46, 43 | 53, 50 | 39, 37 |
 | decision noise at the outputs (uV rms) | 289 | 291 | 291 |
 
+`make -j4 plots` ran the coverage and sweep records again at commit 5ab83cc,
+after the comparator block moved to the six-decision flip search. Every die
+was again trimmed to 30 nA or less at every corner, with a trimmed sigma of
+4.97, 4.89 and 5.21 nA and a worst die of 13.8, 14.1 and 14.6 nA (tt, ss_cold,
+ff_hot), and the sweeps gave the same codes, slopes and ranges.
+
 The trimmed offset spreads over about one DAC step on either side of zero, as
 a successive approximation leaves it, and no die needs more than 53 of the 127
 codes. The offset bench's worst untrimmed offset of 10 transistor samples

@@ -51,15 +51,7 @@ time, so the levels are steps of a transient.
 
 ## The committed figures
 
-transimpedance.png, noise.png and search.png, and the transfer bench's run
-behind transfer.png, were made at commit e316ac6 by
-
-    make -j2 build/plots/transimpedance.txt build/plots/noise.txt build/plots/search.txt build/plots/runs/transfer.tt/record.txt
-
-The model was not built then, so transfer.png was drawn by
-
-    python3 doc/plots/transfer.py --out doc/transfer.png build/plots/runs/transfer.tt/spec/transfer/tt/transfer.txt
-
-and shows the transistor points alone, and coverage.png has not been drawn.
-sources.txt holds what the four scripts printed. The next `make -j2 plots`
-redraws all five.
+All five figures were made by `make -j4 plots` at commit 5ab83cc (2026-12-21),
+whose circuits and benches are those of the CI run of commit 78a260a. The runs
+took 6 minutes of wall time and 14 minutes of CPU. sources.txt holds what the
+five scripts printed, with each input's run and commit.
