@@ -80,7 +80,7 @@ digital supply and has these ports:
 Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
 clone of commit 78a260a on 2026-12-21, with HOME empty. The core is simulated
 from its extraction and the rest of the channel from its schematics, on
-transistors. The model row is from the model bench of the same run, whose
+transistors. The model rows are from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column
 is the worst value's distance from its limit. The model's agreement row is
 judged at tt only, and its ss_cold and ff_hot figures are those that the
@@ -107,6 +107,7 @@ model bench printed there.
 | common-mode rejection at 1 kHz, worst of 10 samples (stretch) | at least 60 dB | 47.2 | | | missed by 12.9 dB | extracted |
 | smaller buffer share over mismatch, 10 samples (the project's own) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | 0.274 uA | extracted |
 | smaller buffer margin during the search (the project's own) | at least 0 mV | 88.4 | 154.1 | 0.17 | 0.17 mV | extracted |
+| search logic bench: failed checks, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus |
 | core area | reported | 63,369 um2 | | | | layout |
 
 Stretch rows are printed and gate nothing. The offset rows are the worst of
