@@ -168,4 +168,4 @@ hand, `make flow` on 8 cores took 112 s of wall time and 156 s of CPU time
 | signoff/ | the channel's and the drawn core's configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings |
 | tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet, cells and bias interfaces, layout, search logic flow, design review, corner crossings, design-failure notes |
+| doc/ | datasheet and its plots (scripts in doc/plots), channel model, cells and bias interfaces, layout, search logic flow, design review, corner crossings, design-failure notes |
