@@ -9,6 +9,8 @@ import numpy as np
 import wrdata
 
 DECISIONS = 6
+# flip_first of flip.inc
+FIRST = 32e-9
 PERIOD = 10e-6
 # the input moves between 0.2 us and 0.71 us after each falling edge
 BEFORE_MOVE = 0.1e-6
@@ -80,7 +82,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", nargs=3, action="append", required=True, metavar=("NAME", "DATA", "START"),
                         help="a wrdata file with time and v(flip_state), and the search's flip_start in s")
-    parser.add_argument("--first", type=float, default=32e-9, help="flip_first, the first step in A")
+    parser.add_argument("--first", type=float, default=FIRST, help="flip_first, the first step in A")
     parser.add_argument("--search", nargs=2, metavar=("DATA", "TIME"),
                         help="a wrdata file of the offset search, and a time in s when it is done")
     parser.add_argument("--held", nargs="+", default=[], metavar="NAME",

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import flip  # noqa: E402
 import wrdata  # noqa: E402
 from cromag_model import COMPARE_HZ, DAC_INJECTION, Channel, Mismatch, ParameterError, interpolate  # noqa: E402
 
@@ -31,10 +32,13 @@ SAME_VOLTAGE = 1e-3
 CHANNEL_SHARE_REL = 0.02
 CHANNEL_SHARE_A = 1e-9
 
-# A flip search is valid within twice its first step, 6.4 mV at the
-# comparator, and its sixth and last decision is at the rising edge at 65 us.
-COMPARATOR_SEARCH_SPAN = 6.4e-3
-COMPARATOR_LAST_DECISION = 65e-6
+# The comparator block runs the offset bench's flip search (benches/flip.inc)
+# from 10 us, 100 mV at the comparator for each uA of its state. A search is
+# valid within twice its first step, and its last decision is at the rising
+# edge 5 us after the start of its last period.
+COMPARATOR_FLIP_START = 10e-6
+COMPARATOR_SEARCH_SPAN = 2 * flip.FIRST * 100e3
+COMPARATOR_LAST_DECISION = COMPARATOR_FLIP_START + 5e-6 + (flip.DECISIONS - 1) * flip.PERIOD
 
 # seeded instances of each mismatch contributor, when a record asks for them
 MISMATCH_SEED = 1
