@@ -36,20 +36,20 @@ above outn at the last rising clock edge.
 | pin | direction | level | driven or loaded by |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | the chip's analog supply |
-| ibias | in | 2.5 uA into the pin, about 0.6 V | a current source of the chip's bias block (a PMOS mirror in the benches) |
+| ibias | in | 2.5 uA into the pin | a current source of the chip's bias block (a PMOS mirror in the benches) |
 | vcm | in | 0.75 V | a reference of 10 kOhm source resistance or less; it drives one follower gate only |
 | vgsen | out | about 0.64 V | the sensor's gate; a replica output, gate load only |
-| tail | in/out | 20 uA sink near 0.30 V | the sensor's common source |
-| d1, d2 | in/out | about 0.51 V, 10 uA each into the channel | the sensor's two drains, with up to 0.5 pF of wiring each |
+| tail | in/out | 20 uA sink, 0.297 V | the sensor's common source |
+| d1, d2 | in/out | 0.506 V, 10 uA each into the channel | the sensor's two drains, with up to 0.5 pF of wiring each |
 | outp, outn | out | 0.75 V common mode, 200 kOhm | 1 pF each, and the comparator inside |
 | clk | in | 100 kHz, rail to rail | the chip's controller, through 1 kOhm and 20 ns edges in the benches |
 | cmp | out | logic, vdd | the search logic |
 | code_p6..0, code_n6..0 | in | logic, vdd | the search logic; MSB first |
 
-The tail, drain and output voltages are from the opmargin bench at tt and
-bias_scale 1.0 (core extracted) in the CI run named under Performance. The
-vgsen and ibias pin voltages are from an earlier schematic run of the same
-bench.
+The tail and drain voltages are from the opmargin bench at tt and bias_scale
+1.0 (core extracted) in the CI run named under Performance, which also read
+the outputs at 0.7495 V. The vgsen figure is from an earlier schematic run of
+the same bench. The ibias pin voltage was not printed by any bench.
 
 The search logic (rtl/cromag_search.sv) is placed beside the channel on the
 digital supply and has these ports:
@@ -247,10 +247,12 @@ block noise (core block against the output-node block) gives the same
 
 ## Search logic implementation
 
-The search is 25 registers, 177 cells on a 124 um square die after the stock
-OpenROAD flow for ihp-sg13g2, and OpenSTA times it at the slow Liberty
-(1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5% derate. Figures from
-the flow bench of the CI run named under Performance:
+The search is 25 registers. After the stock OpenROAD flow for ihp-sg13g2 it
+is 177 cells on a 124 um square die (search logic flow document, from
+`signoff sim` of the flow bench on commit 01e1224). OpenSTA times it at the
+slow Liberty (1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5%
+derate. The figures below are from the flow bench of the CI run named under
+Performance:
 
 | figure | limit | value |
 |---|---|---|
