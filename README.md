@@ -136,7 +136,11 @@ an 8-core machine with a 2.0 GHz Xeon. That is under 3 hours but over the
 7,000 s that CI is held to; the offset bench alone is about half of it
 (design-failure note on CI time). The CI run of commit 861d095, before the
 static benches found their operating points by gmin stepping, had taken
-12,375 s of CPU and 48 minutes.
+12,375 s of CPU and 48 minutes. A last CI run, of commit 10ce14c (a model
+bench that takes the flip search's constants from benches/flip.py, and docs),
+gave the same figures and verdicts in 10,106 s of CPU (10,027 s user, 79 s
+system) and 27 minutes, so the CPU time varies by about 4% from run to run
+here.
 
 The flow runs on one core inside signoff, which sets OMP_NUM_THREADS to 1. By
 hand, `make flow` on 8 cores took 112 s of wall time and 156 s of CPU time

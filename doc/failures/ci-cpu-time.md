@@ -52,4 +52,6 @@ The CI run of commit 78a260a with these cuts passed with the same figures
 wall time. That is under 3 hours but still over the 7,000 s that CI is held
 to. The offset bench's 30 runs took 127 to 176 s each, about half of the
 whole, then drift (194 to 230 s a sample), channel (278 to 307 s) and cm.
-The remaining cuts need a shorter offset bench.
+The remaining cuts need a shorter offset bench. A later CI run of commit
+10ce14c, with the same benches, gave the same figures in 10,106 s of CPU and
+27 minutes.
