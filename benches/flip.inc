@@ -1,9 +1,11 @@
 * input current found by successive approximation from the comparator's decisions
 * Decision k is taken at the rising clock edge flip_start + 5 us + k 10 us and
 * moves the input by flip_first/2^k, down where cmp is high and up where it is
-* low, in a 0.5 us window after the next falling edge. After six decisions
-* v(flip_state) in V is the flip current in uA, to within flip_first/32, for
-* flips within 2 flip_first of zero. The deck sets flip_start.
+* low, in a 0.5 us window after the next falling edge. After the decision
+* that moves 1 nA (the sixth from 32 nA, the fifth from 16 nA) v(flip_state)
+* in V is the flip current in uA, to within 1 nA, for flips within
+* 2 flip_first of zero. The deck sets flip_start, and ends its run after
+* that decision when it starts below 32 nA.
 .param flip_first=32n
 
 * step sizes, relative to flip_first, one window a decision

@@ -11,11 +11,27 @@ import wrdata
 DECISIONS = 6
 # flip_first of flip.inc
 FIRST = 32e-9
+# A deck may start nearer the flip, with fewer decisions down to the same last step.
+LAST = FIRST / 2**(DECISIONS - 1)
 PERIOD = 10e-6
 # the input moves between 0.2 us and 0.71 us after each falling edge
 BEFORE_MOVE = 0.1e-6
 AFTER_MOVE = 0.8e-6
 STEP_TOLERANCE = 0.02
+# quiet part of a clock period, from the falling edge, once the outputs settle
+QUIET_FROM = 1.7e-6
+QUIET_TO = 4.9e-6
+# the first two input steps must give the same transimpedance to this fraction
+RT_AGREEMENT = 0.1
+
+
+def decisions_for(first):
+    """Number of decisions from a first step of first down to LAST."""
+    count = np.log2(first / LAST) + 1
+    if not 1 <= round(count) <= DECISIONS or abs(count - round(count)) > 1e-6:
+        raise ValueError(f"a first step of {first * 1e9:.3g} nA does not halve down to {LAST * 1e9:.3g} nA "
+                         f"in at most {DECISIONS} decisions")
+    return int(round(count))
 
 
 def flip_current(time, state, start, first):
@@ -26,7 +42,8 @@ def flip_current(time, state, start, first):
     leaves every decision going one way and also fails.
     """
     current = state * 1e-6
-    end = start + DECISIONS * PERIOD + 1e-6
+    decisions = decisions_for(first)
+    end = start + decisions * PERIOD + 1e-6
     if time[-1] < end - 1e-9:
         raise ValueError(f"the run ends at {time[-1] * 1e6:.2f} us, before the last decision at {end * 1e6:.2f} us")
     if time[0] > start:
@@ -39,7 +56,7 @@ def flip_current(time, state, start, first):
         raise ValueError("the input is not zero before the first decision")
 
     directions = []
-    for decision in range(DECISIONS):
+    for decision in range(decisions):
         edge = start + (decision + 1) * PERIOD
         moved = at(edge + AFTER_MOVE) - at(edge + BEFORE_MOVE)
         step = first / 2**decision
@@ -52,6 +69,53 @@ def flip_current(time, state, start, first):
         raise ValueError(f"every decision went one way: the flip lies outside +-{2 * first * 1e9:.0f} nA "
                          "or the comparator polarity is swapped")
     return at(end)
+
+
+def window_mean(time, values, low, high):
+    """Time average of values from low to high, as ngspice's meas avg takes it."""
+    if not time[0] <= low < high <= time[-1]:
+        raise ValueError(f"no data from {low * 1e6:.2f} to {high * 1e6:.2f} us")
+    inside = (time > low) & (time < high)
+    points = np.concatenate(([low], time[inside], [high]))
+    levels = np.interp(points, time, values)
+    return float(np.trapezoid(levels, points) / (high - low))
+
+
+def output_after_search(data, start, first):
+    """Return (Vdiff after the search referred to the input in A, transimpedance in Ohm).
+
+    Vdiff is averaged from 1 us after done to the first flip decision. The
+    transimpedance comes from the flip search's first two input steps in the
+    same run, each over the quiet part of the clock period after it.
+    """
+    time, supply, done, vdiff, state = wrdata.need(data, "time", "v(vdd)", "v(done)", "vdiff", "v(flip_state)")
+    high = done > 0.5 * supply
+    if not np.any(high):
+        raise ValueError("the offset search never raised done")
+    done_at = float(time[np.argmax(high)])
+    low, end = done_at + 1e-6, start + PERIOD / 2 - 0.1e-6
+    if end - low < 1e-6:
+        raise ValueError(f"done at {done_at * 1e6:.2f} us leaves no settled output before the flip search")
+
+    levels = [window_mean(time, vdiff, low, end)]
+    currents = [window_mean(time, state, low, end) * 1e-6]
+    for decision in range(2):
+        edge = start + (decision + 1) * PERIOD
+        levels.append(window_mean(time, vdiff, edge + QUIET_FROM, edge + QUIET_TO))
+        currents.append(window_mean(time, state, edge + QUIET_FROM, edge + QUIET_TO) * 1e-6)
+
+    steps = []
+    for decision in range(2):
+        moved = currents[decision + 1] - currents[decision]
+        if abs(moved) < 0.5 * first / 2**decision:
+            raise ValueError(f"decision {decision} left the input where it was")
+        steps.append((levels[decision + 1] - levels[decision]) / moved)
+    if min(steps) <= 0:
+        raise ValueError("Vdiff moved against the input current in the first flip steps")
+    if abs(steps[0] - steps[1]) > RT_AGREEMENT * max(steps):
+        raise ValueError(f"the first two flip steps give {steps[0] / 1e3:.1f} and {steps[1] / 1e3:.1f} kOhm")
+    transimpedance = 0.5 * (steps[0] + steps[1])
+    return levels[0] / transimpedance, transimpedance
 
 
 def codes_at(data, moment):
@@ -89,6 +153,8 @@ def main(argv=None):
                         help="runs that must hold the searched codes from their first decision to their end")
     parser.add_argument("--untrimmed", metavar="NAME",
                         help="offset before trim: this run's flip plus the codes times dac_unit from --search")
+    parser.add_argument("--output", metavar="NAME",
+                        help="output after the search, referred to the input, from this run's vdiff and v(done)")
     parser.add_argument("--worst", nargs="+", metavar="NAME",
                         help="figure name, then the runs of which it takes the largest magnitude")
     args = parser.parse_args(argv)
@@ -107,6 +173,8 @@ def main(argv=None):
         named = list(args.held)
         if args.untrimmed:
             named.append(args.untrimmed)
+        if args.output:
+            named.append(args.output)
         if args.worst:
             named += args.worst[1:]
         unknown = [name for name in named if name not in flips]
@@ -123,7 +191,7 @@ def main(argv=None):
             # codes settle for half a period before the first decision
             for name in args.held:
                 data, start = tables[name]
-                end = start + DECISIONS * PERIOD + 1e-6
+                end = start + decisions_for(args.first) * PERIOD + 1e-6
                 for when in (start + PERIOD / 2, end):
                     codes = codes_at(data, when)
                     if codes != found:
@@ -139,6 +207,13 @@ def main(argv=None):
             untrimmed = flips[args.untrimmed] + (found[0] - found[1]) * unit
             figures += [("dac_unit_na", unit * 1e9), ("untrimmed_na", abs(untrimmed) * 1e9),
                         ("untrimmed_signed_na", untrimmed * 1e9)]
+
+        if args.output:
+            data, start = tables[args.output]
+            output, transimpedance = output_after_search(data, start, args.first)
+            figures += [("output_after_search_na", abs(output) * 1e9),
+                        ("output_after_search_signed_na", output * 1e9),
+                        ("flip_step_kohm", transimpedance / 1e3)]
 
         if args.worst:
             name, *runs = args.worst

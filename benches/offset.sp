@@ -4,6 +4,15 @@
 .include benches/flip.inc
 .param supply_ramp=1 flip_start=110u
 
+* The trimmed flip lies within one DAC step and the comparator's offset, so
+* the flip search starts at 16 nA and stops after five decisions at 1 nA. Its
+* +-32 nA reach covers the 30 nA limit.
+.param flip_first=16n
+
+* The clock is held low for its first period: the logic needs only the edges
+* at 15 us and 20 us after the reset and before the start.
+.param clock_delay=10u
+
 * A relative tolerance of 1e-3 halves the time points of these long runs. At
 * ss_cold, samples 3 and 9 gave the same codes and flips as with 1e-4, to 1 pA.
 .options reltol=1e-3
@@ -16,7 +25,12 @@ save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + i(vsharen) i(vsharep)
-tran 100n 171u 0 250n uic
+* XSPICE sets trtol to 1 for the A devices of the logic. A trtol of 3 cuts
+* the time points by a fifth with the same codes. The default of 7 changed the
+* last code of tt sample 2, where the comparator decides within 1 nA of its
+* flip, and 1 us steps read the flip steps 2% high.
+set xtrtol=3
+tran 100n 161u 0 500n uic
 
 * output offset at zero input and zero codes, between clock edges
 let vdiff = v(outp) - v(outn)
@@ -34,7 +48,7 @@ echo "share_min_ua = $&share_min_ua"
 let dac_unit = i(vunit_replica) / 64
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(vdd) v(done) v(flip_state) dac_unit
+wrdata offset.txt v(vdd) v(done) v(flip_state) dac_unit vdiff
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 .endc

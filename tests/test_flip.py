@@ -10,15 +10,16 @@ START = 130e-6
 FIRST = 32e-9
 
 
-def search_run(flip_at, polarity=1, step_scale=1.0, start=START, stop=None, codes=(0, 0), done=1.2, unit=None):
+def search_run(flip_at, polarity=1, step_scale=1.0, start=START, stop=None, codes=(0, 0), done=1.2, unit=None,
+               residual=None, transimpedance=200e3, first=FIRST):
     """Waveforms of the bench's search around an ideal clocked comparator."""
     stop = start + 92e-6 if stop is None else stop
     time = np.arange(0, stop, 20e-9)
     state = np.zeros_like(time)
     level = 0.0
-    for decision in range(flip.DECISIONS):
+    for decision in range(flip.decisions_for(first)):
         above = (level * 1e-6 > flip_at) if polarity > 0 else (level * 1e-6 < flip_at)
-        move = (-1 if above else 1) * FIRST * step_scale / 2**decision * 1e6
+        move = (-1 if above else 1) * first * step_scale / 2**decision * 1e6
         edge = start + (decision + 1) * flip.PERIOD
         ramp = np.clip((time - edge - 0.2e-6) / 0.51e-6, 0, 1)
         state += move * ramp
@@ -30,6 +31,8 @@ def search_run(flip_at, polarity=1, step_scale=1.0, start=START, stop=None, code
             run[f"v(code_{side}{bit})"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
     if unit is not None:
         run["dac_unit"] = np.full_like(time, unit)
+    if residual is not None:
+        run["vdiff"] = transimpedance * (state * 1e-6 + residual)
     return run
 
 
@@ -51,6 +54,27 @@ def test_flip_negative_offset():
     found = flip.flip_current(run["time"], run["v(flip_state)"], START, FIRST)
     # -32 + 16 + 8 - 4 + 2 - 1
     assert found == pytest.approx(-11.0e-9, abs=0.05e-9)
+
+
+def test_flip_from_16_na_in_five_decisions(tmp_path, capsys):
+    run = search_run(-20.6e-9, first=16e-9, stop=START + 51.5e-6)
+    path = tmp_path / "offset.txt"
+    write_table(path, run)
+    assert flip.main(["--first", "16e-9", "--run", "trimmed", str(path), str(START)]) == 0
+    # -16 - 8 + 4 - 2 + 1; read at the end of six decisions it would fail
+    assert printed(capsys)["trimmed_signed_na"] == pytest.approx(-21.0, abs=0.05)
+    assert flip.main(["--run", "trimmed", str(path), str(START)]) == 1
+
+
+@pytest.mark.parametrize("first, count", [(32e-9, 6), (16e-9, 5), (4e-9, 3)])
+def test_decisions_down_to_one_na(first, count):
+    assert flip.decisions_for(first) == count
+
+
+@pytest.mark.parametrize("first", [24e-9, 64e-9, 0.5e-9])
+def test_first_step_off_the_halving_fails(first):
+    with pytest.raises(ValueError, match="does not halve"):
+        flip.decisions_for(first)
 
 
 def test_flip_swapped_polarity_fails():
@@ -175,3 +199,46 @@ def test_flip_stimulus_in_ngspice(tmp_path, capsys):
 def test_flip_stimulus_swapped_comparator_fails(tmp_path):
     spice.run(tmp_path, ideal_deck("17n", -1))
     assert flip.main(["--run", "trimmed", str(tmp_path / "flip.txt"), "120e-6"]) == 1
+
+
+# output after the search, referred to the input by the flip steps
+
+def output_args(path):
+    return ["--run", "trimmed", str(path), str(START), "--output", "trimmed"]
+
+
+@pytest.mark.parametrize("residual", [12.5e-9, -12.5e-9])
+def test_output_after_search_known_answer(tmp_path, capsys, residual):
+    path = tmp_path / "offset.txt"
+    write_table(path, search_run(2.3e-9, residual=residual, transimpedance=185e3))
+    assert flip.main(output_args(path)) == 0
+    figures = printed(capsys)
+    # 12.5 nA at 185 kOhm is 2.3125 mV after done
+    assert figures["output_after_search_signed_na"] == pytest.approx(residual * 1e9, abs=0.05)
+    assert figures["output_after_search_na"] == pytest.approx(12.5, abs=0.05)
+    assert figures["flip_step_kohm"] == pytest.approx(185, rel=1e-3)
+
+
+def test_output_after_search_vdiff_against_the_input_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    write_table(path, search_run(2.3e-9, residual=12.5e-9, transimpedance=-185e3))
+    assert flip.main(output_args(path)) == 1
+
+
+def test_output_after_search_unequal_steps_fail(tmp_path):
+    path = tmp_path / "offset.txt"
+    run = search_run(2.3e-9, residual=12.5e-9)
+    # the second step reads half the first step's transimpedance
+    late = run["time"] > START + 2 * flip.PERIOD + 0.5e-6
+    run["vdiff"][late] -= 0.5 * 200e3 * 16e-9 * np.sign(run["v(flip_state)"][late] - 32e-3)
+    write_table(path, run)
+    assert flip.main(output_args(path)) == 1
+
+
+def test_output_after_search_needs_vdiff_and_done(tmp_path):
+    path = tmp_path / "offset.txt"
+    write_table(path, search_run(2.3e-9))
+    assert flip.main(output_args(path)) == 1
+    write_table(path, search_run(2.3e-9, residual=12.5e-9, done=0.0))
+    assert flip.main(output_args(path)) == 1
+    assert flip.main(["--run", "trimmed", str(path), str(START), "--output", "other"]) == 1

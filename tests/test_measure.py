@@ -138,6 +138,64 @@ def test_noise_script_missing_vector_fails(tmp_path):
     assert noisemeas.main([str(path)]) == 1
 
 
+# each device's noise
+
+PARTS = ROOT / "tests/cases/noise_parts.txt"
+
+
+def test_noise_parts_known_answer():
+    total, devices = noisemeas.device_parts(PARTS)
+    assert total == pytest.approx(1.0106433e-9)
+    # the repeated flicker part and the resistor's parts with spaces are not devices
+    assert sorted(devices) == sorted([
+        "n.xdut.xbias.xmvbdacn.nsg13_lv_nmos", "n.xdut.xload.xrdegp.nr1", "n.xsensor.xhalf1.nsg13_lv_nmos",
+        "n.xsensor.xhalf2.nsg13_lv_nmos", "r.xcoutp.r1", "rclk"])
+    grouped = noisemeas.groups(devices)
+    assert grouped["xsensor.xhalf1"] == pytest.approx(0.72e-9)
+    assert grouped["xdut.xbias"] == pytest.approx(0.11e-9)
+    assert grouped["xcoutp"] == pytest.approx(3.5498290814e-18)
+    assert grouped["rclk"] == pytest.approx(1e-20)
+
+
+def noise_band(path, rms):
+    """Flicker noise of rms from 1 Hz to 1 kHz, which the integration over ln f takes exactly."""
+    frequency = np.logspace(0, 3, 61)
+    write_table(path, {"frequency": frequency, "inoise_spectrum": rms * np.sqrt(1 / (frequency * np.log(1e3)))})
+
+
+def test_noise_script_prints_parts(tmp_path, capsys):
+    path = tmp_path / "noise.txt"
+    noise_band(path, 1.0106433e-9)
+    assert noisemeas.main([str(path), "--parts", str(PARTS)]) == 0
+    out = capsys.readouterr().out
+    assert "part xsensor.xhalf1: 0.7200 nA rms, 50.8% of the power" in out
+    assert "in_rms_na = 1.0106" in out
+
+
+def test_noise_parts_against_another_band_fail(tmp_path):
+    path = tmp_path / "noise.txt"
+    noise_band(path, 2 * 1.0106433e-9)
+    assert noisemeas.main([str(path), "--parts", str(PARTS)]) == 1
+
+
+def test_noise_parts_missing_or_garbled_fail(tmp_path):
+    lines = PARTS.read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(line for line in lines if "xhalf2" not in line) + "\n")
+    with pytest.raises(ValueError, match="add up"):
+        noisemeas.device_parts(short)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines).replace("7.2000000000e-10", "7.2O00e-10") + "\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        noisemeas.device_parts(garbled)
+    untotalled = tmp_path / "untotalled.txt"
+    untotalled.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(ValueError, match="no inoise_total"):
+        noisemeas.device_parts(untotalled)
+    with pytest.raises(ValueError, match="cannot read"):
+        noisemeas.device_parts(tmp_path / "absent.txt")
+
+
 # settling
 
 def test_settle_known_answer():

@@ -1,0 +1,61 @@
+* cromag range: steps of +-0.5 uA with the codes held at the null of a sensor offset
+.include benches/channel.inc
+.include benches/static.inc
+.include benches/dac_unit.inc
+.param sensor_offset=0.9u
+.csparam range_offset={sensor_offset}
+
+iin 0 fin dc 0
+
+* Operating points as in the ac bench (optran). Each DC sweep costs one
+* operating point (about 9 s) and each point after it about 0.4 s, so the
+* null is found in two short sweeps. The input that nulls Vdiff at zero codes,
+* over the DAC unit, gives the code to within a few steps. A sweep of the
+* correcting DAC in half codes around it (Icaln for a positive offset, Icalp
+* for a negative one) then gives the code nearest to the null.
+.control
+set num_threads=1
+optran 1 1 1 25n 40u 0
+dc iin -1.2u 1.2u 0.6u
+let vdiff = v(outp) - v(outn)
+meas dc offset_input when vdiff=0
+let unit = i(vunit_replica)[2] / 64
+let estimate = floor(abs(offset_input) / unit + 0.5)
+let low = estimate - 3
+let high = estimate + 3
+if low < 0
+  let low = 0
+end
+if high > 127
+  let high = 127
+end
+if range_offset > 0
+  dc vcode_n $&low $&high 0.5
+else
+  dc vcode_p $&low $&high 0.5
+end
+let vdiff = v(outp) - v(outn)
+meas dc crossing when vdiff=0
+let null_code = floor(crossing + 0.5)
+if range_offset > 0
+  echo "code_n = $&null_code"
+  alter vcode_n dc = $&null_code
+else
+  echo "code_p = $&null_code"
+  alter vcode_p dc = $&null_code
+end
+
+* input steps with the codes held
+dc iin -0.5u 0.5u 0.5u
+let vdiff = v(outp) - v(outn)
+let step_low_kohm = (vdiff[1] - vdiff[0]) / 0.5u / 1e3
+let step_high_kohm = (vdiff[2] - vdiff[1]) / 0.5u / 1e3
+let step_kohm = (step_low_kohm lt step_high_kohm) * step_low_kohm + (step_low_kohm ge step_high_kohm) * step_high_kohm
+echo "step_low_kohm = $&step_low_kohm"
+echo "step_high_kohm = $&step_high_kohm"
+echo "step_kohm = $&step_kohm"
+let share = i(vsharep) * (i(vsharep) lt i(vsharen)) + i(vsharen) * (i(vsharep) ge i(vsharen))
+let share_min_ua = 1e6 * vecmin(share)
+echo "share_min_ua = $&share_min_ua"
+.endc
+.end
