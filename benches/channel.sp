@@ -8,9 +8,13 @@
 * search that trimmed it: about 49 DAC steps, under half the calibration range
 .param sensor_offset=0.4u
 
-* zero field through the search (done near 110 us), then +0.5 uA and -0.5 uA,
-* each step halfway between a falling and a rising clock edge
-iin 0 fin pwl(0 0 132.5u 0 132.55u 0.5u 162.5u 0.5u 162.55u -0.5u)
+* The clock is held low for its first period (the logic needs only the edges
+* at 15 us and 20 us before the start) and stops after the falling edge at
+* 120 us, once the search is done.
+.param clock_delay=10u clock_stop=121u
+
+* zero field through the search (done near 110 us), then +0.5 uA and -0.5 uA
+iin 0 fin pwl(0 0 124.5u 0 124.55u 0.5u 137.5u 0.5u 137.55u -0.5u)
 
 .include benches/dac_unit.inc
 
@@ -21,7 +25,10 @@ save v(outp) v(outn) v(done) i(vunit_replica)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + @n.xbuffer1_replica.nsg13_lv_nmos[vds] @n.xbuffer1_replica.nsg13_lv_nmos[vdss]
 + @n.xbuffer2_replica.nsg13_lv_nmos[vds] @n.xbuffer2_replica.nsg13_lv_nmos[vdss]
-tran 100n 190u 0 250n uic
+* XSPICE sets trtol to 1 for the A devices of the logic. We take 3, as the
+* offset bench does.
+set xtrtol=3
+tran 100n 150u 0 250n uic
 let vdiff = v(outp) - v(outn)
 
 * search waveform for the datasheet, with each logic level read at 0.5 V as below
@@ -57,10 +64,10 @@ meas tran low2 min margin2 from=22u to=120u
 let buffer_margin_mv = 1e3 * (low1 * (low1 lt low2) + low2 * (low1 ge low2))
 echo "buffer_margin_mv = $&buffer_margin_mv"
 
-* each level read between a falling and the next rising clock edge
+* each level read 9.5 us after its step
 meas tran trimmed avg vdiff from=121u to=124u
-meas tran high avg vdiff from=151u to=154u
-meas tran low avg vdiff from=181u to=184u
+meas tran high avg vdiff from=134u to=137u
+meas tran low avg vdiff from=147u to=150u
 let rt = (high - low) / 1u
 
 * residual after the search, in output DAC steps
