@@ -103,8 +103,14 @@ def main(argv=None):
         return 1
 
     if args.parts:
+        rest = 1.0
         for name, value in sorted(groups(devices).items(), key=lambda item: -item[1]):
-            print(f"part {name}: {value * 1e9:.4f} nA rms, {100 * (value / total)**2:.1f}% of the power")
+            share = (value / total) ** 2
+            if share < 1e-3:
+                print(f"the other parts: {100 * max(rest, 0.0):.2f}% of the power")
+                break
+            print(f"part {name}: {value * 1e9:.4f} nA rms, {100 * share:.1f}% of the power")
+            rest -= share
         for name, value in sorted(devices.items(), key=lambda item: -item[1])[:10]:
             print(f"device {name}: {value * 1e9:.4f} nA rms")
     print(f"in_rms_na = {rms * 1e9:.4f}")
