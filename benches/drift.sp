@@ -22,6 +22,11 @@
 .endif
 .param clock_running=1
 
+* The clock is held low for its first period. The search needs only the edges
+* at 15 us and 20 us before its start, and the held runs' flip search starts
+* at 25 us.
+.param clock_delay=10u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,6 +34,9 @@ set wr_vecnames
 save v(vdd) v(done) v(flip_state)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
+* XSPICE sets trtol to 1 for the A devices of the logic. We take 3, as the
+* offset bench does.
+set xtrtol=3
 tran 100n 116u 0 250n uic
 wrdata drift_search.txt v(vdd) v(done)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)

@@ -10,19 +10,21 @@ iin 0 fin dc 0
 * Operating points as in the ac bench (optran). Each DC sweep costs one
 * operating point (about 9 s) and each point after it about 0.4 s, so the
 * null is found in two short sweeps. The input that nulls Vdiff at zero codes,
-* over the DAC unit, gives the code to within a few steps. A sweep of the
-* correcting DAC in half codes around it (Icaln for a positive offset, Icalp
-* for a negative one) then gives the code nearest to the null.
+* over the DAC unit, gives the code to within a few steps (the DAC's step at
+* the input is 2 to 3% below the unit). A sweep of the correcting DAC in half
+* codes around it (Icaln for a positive offset, Icalp for a negative one) then
+* gives the code nearest to the null. meas misses a crossing between the first
+* two points of a sweep, so neither sweep starts next to its null.
 .control
 set num_threads=1
 optran 1 1 1 25n 40u 0
-dc iin -1.2u 1.2u 0.6u
+dc iin -2u 2u 0.5u
 let vdiff = v(outp) - v(outn)
 meas dc offset_input when vdiff=0
-let unit = i(vunit_replica)[2] / 64
+let unit = i(vunit_replica)[4] / 64
 let estimate = floor(abs(offset_input) / unit + 0.5)
-let low = estimate - 3
-let high = estimate + 3
+let low = estimate - 6
+let high = estimate + 4
 if low < 0
   let low = 0
 end
