@@ -13,8 +13,10 @@ iin 0 fin dc 0
 * over the DAC unit, gives the code to within a few steps (the DAC's step at
 * the input is 2 to 3% below the unit). A sweep of the correcting DAC in half
 * codes around it (Icaln for a positive offset, Icalp for a negative one) then
-* gives the code nearest to the null. meas misses a crossing between the first
-* two points of a sweep, so neither sweep starts next to its null.
+* gives the null: of the whole codes on both sides of Vdiff = 0, the one
+* with the smaller Vdiff. The half codes only lead Newton from one whole code
+* to the next. meas misses a crossing between the first two points of a
+* sweep, so the first sweep starts well away from its null.
 .control
 set num_threads=1
 optran 1 1 1 25n 40u 0
@@ -36,9 +38,32 @@ if range_offset > 0
 else
   dc vcode_p $&low $&high 0.5
 end
+* the null is the whole code with the smallest Vdiff, between codes of both signs
 let vdiff = v(outp) - v(outn)
-meas dc crossing when vdiff=0
-let null_code = floor(crossing + 0.5)
+let count = length(vdiff)
+let index = 0
+let best = 0
+let smallest = abs(vdiff[0])
+let above = 0
+let below = 0
+while index < count
+  let level = vdiff[$&index]
+  if level > 0
+    let above = 1
+  else
+    let below = 1
+  end
+  if abs(level) < smallest
+    let smallest = abs(level)
+    let best = index
+  end
+  let index = index + 2
+end
+let null_code = low + best / 2
+if above * below = 0
+  echo "no null from code $&low to $&high"
+  quit 1
+end
 if range_offset > 0
   echo "code_n = $&null_code"
   alter vcode_n dc = $&null_code
