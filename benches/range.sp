@@ -7,62 +7,48 @@
 
 iin 0 fin dc 0
 
-* Operating points as in the ac bench (optran). Each DC sweep costs one
-* operating point (about 9 s) and each point after it about 0.4 s, so the
-* null is found in two short sweeps. The input that nulls Vdiff at zero codes,
-* over the DAC unit, gives the code to within a few steps (the DAC's step at
-* the input is 2 to 3% below the unit). A sweep of the correcting DAC in half
-* codes around it (Icaln for a positive offset, Icalp for a negative one) then
-* gives the null: of the whole codes on both sides of Vdiff = 0, the one
-* with the smaller Vdiff. The half codes only lead Newton from one whole code
-* to the next. meas misses a crossing between the first two points of a
-* sweep, so the first sweep starts well away from its null.
+* Operating points as in the ac bench (optran). Each DC sweep finds its own
+* operating point (about 10 s). A sweep of the input is smooth, but a sweep of
+* the codes puts the DAC's bit inverters at mid-rail, where Newton failed at
+* many points at ss_cold and ff_hot. So the null comes from two sweeps of the
+* input. At zero codes the input that nulls Vdiff, over the DAC unit, gives a
+* first code within a few steps (the DAC's step at the input is 2 to 3% below
+* the unit). At that code the input that nulls Vdiff is the rest, to be taken
+* up by whole steps of the same DAC (Icaln for a positive offset, Icalp for a
+* negative one). meas misses a crossing between the first two points of a
+* sweep, so neither sweep starts next to its null.
 .control
 set num_threads=1
 optran 1 1 1 25n 40u 0
-dc iin -2u 2u 0.5u
+dc iin -2u 2u 0.25u
 let vdiff = v(outp) - v(outn)
 meas dc offset_input when vdiff=0
-let unit = i(vunit_replica)[4] / 64
-let estimate = floor(abs(offset_input) / unit + 0.5)
-let low = estimate - 6
-let high = estimate + 4
-if low < 0
-  let low = 0
+let unit = i(vunit_replica)[8] / 64
+let first_code = floor(abs(offset_input) / unit + 0.5)
+if first_code > 127
+  let first_code = 127
 end
-if high > 127
-  let high = 127
-end
+
+* Vectors stay in the plot of their sweep, so these go on as variables.
+set first_code = $&first_code
+set unit = $&unit
 if range_offset > 0
-  dc vcode_n $&low $&high 0.5
+  alter vcode_n dc = $first_code
+  set direction = -1
 else
-  dc vcode_p $&low $&high 0.5
+  alter vcode_p dc = $first_code
+  set direction = 1
 end
-* the null is the whole code with the smallest Vdiff, between codes of both signs
+
+dc iin -0.5u 0.5u 0.05u
 let vdiff = v(outp) - v(outn)
-let count = length(vdiff)
-let index = 0
-let best = 0
-let smallest = abs(vdiff[0])
-let above = 0
-let below = 0
-while index < count
-  let level = vdiff[$&index]
-  if level > 0
-    let above = 1
-  else
-    let below = 1
-  end
-  if abs(level) < smallest
-    let smallest = abs(level)
-    let best = index
-  end
-  let index = index + 2
+meas dc rest_input when vdiff=0
+let null_code = $first_code + floor($direction * rest_input / $unit + 0.5)
+if null_code > 127
+  let null_code = 127
 end
-let null_code = low + best / 2
-if above * below = 0
-  echo "no null from code $&low to $&high"
-  quit 1
+if null_code < 0
+  let null_code = 0
 end
 if range_offset > 0
   echo "code_n = $&null_code"
