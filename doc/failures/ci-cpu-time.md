@@ -61,85 +61,108 @@ The remaining cuts need a shorter offset bench. A later CI run of commit
 CI is held to 7,000 s of CPU on the 8-core 2.0 GHz Xeon, and the new rows add
 runs: the channel bench at bias_scale 0.8 with a 0.72 uA offset at each
 corner, the cm bench with a DAC on, the range bench, the booster loop at the
-null of a 0.9 uA offset and a DAC DNL bench. The budget below is what each
-bench may take in the whole CI run. The CI figure is the run of commit
-10ce14c, summed from its run folders' file times with one core a run and
-eight runs at a time. The new figure is the CPU time (user and system) of
-`signoff sim -j 2` for that bench at tt, ss_cold and ff_hot on the same
-machine, with two runs at a time and the other cores busy with other work.
-A replay of that CI run's offset deck for tt sample 1 took 167 s here
-against 176 s in CI, so the two columns compare, although the short static
-runs read 30 to 40% lower here (ac at tt: 20 s against 33 s).
+null of a 0.9 uA offset and a DAC DNL bench. The budget is what each bench
+may take in the whole CI run.
 
-| bench | runs in CI | CI of 10ce14c (s) | budget (s) | new (s) | from the runs |
+The CI column is the run of commit 10ce14c, summed from its run folders'
+file times with one core a run and eight runs at a time. The new column is
+the CPU time (user and system) of `signoff sim -j 2 signoff/cromag.toml BENCH
+--corner tt,ss_cold,ff_hot` on the same machine, two runs at a time, with the
+other cores busy with other work. The two compare for the long runs: a replay
+of the CI run's offset deck for tt sample 1 took 167 s here against 176 s in
+CI. Short static runs read 30 to 40% lower here (ac at tt: 20 s against 33 s),
+so the new figures of the static benches flatter them.
+
+| bench | runs in CI | CI of 10ce14c (s) | budget (s) | new (s) | runs measured |
 |---|---|---|---|---|---|
-| offset | 30 | 4,761 | 2,000 | 99 a run, about 2,980 for 30 | off2_tt, off2_ss, off2_ff, 3 samples each |
-| drift | 5 | 1,044 | 500 | 157 a run, about 790 for 5 | drift2, samples 1 and 2 |
-| channel, both cases | 3, now 6 | 984 | 800 | 724 for 6 | chan3 |
-| startup and supply | 3 and 1 | 334 and 131 | 350 | 70 and 37 | start3, supply_tt |
-| boostloop, both rows | 3, now 6 | 158 | within 400 for the static benches | 303 for 6 | boost3 |
-| noise | 3 | 47 | within 400 for the static benches | 39 | noise3 |
-| range | new, 6 | | 150 | RANGE for 6 | range3 |
-| ac | 13 | 361 | 250 | not changed | |
+| offset | 30 | 4,761 | 2,000 | 894 for 9, about 2,980 for 30 | samples 1 to 3 at each corner |
+| drift | 5 | 1,044 | 500 | 314 for 2, about 790 for 5 | samples 1 and 2 |
+| channel, both cases | 3, now 6 | 984 | 800 | 724 | all 6 |
+| startup | 3 | 334 | 350 with supply | 70 | all 3 |
+| supply | 1 | 131 | | 37 | 1 |
+| range | new, 6 | | 150 | 238 | all 6 |
+| boostloop, both rows | 3, now 6 | 158 | 400 for the static benches | 303 | all 6 |
+| noise | 3 | 47 | | 39 | all 3 |
+| cmloop | 3 | 88 | | 86, deck not changed | all 3 |
+| opmargin | 9 | 137 | | 113, deck not changed | all 9 |
+| ac | 13 | 361 | 250 | 79 for 3, deck not changed | nominal die at each corner |
 | cm | 9, and 9 for its fault | 640 | 450 with its fault | not changed here | |
 
-The run folders are under build/runs/ of the worktree in which the figures
-were taken; they are not kept.
+With the other benches as in the CI run (cm and its fault 1,280 s, calrange
+84, model about 220, flow, tests and build about 480), the whole run comes to
+about 7,800 s before the cm bench with a DAC on and the DAC DNL bench. The
+offset bench is the gap: at about 100 s a run its 30 runs need another third
+off.
 
 ## Cuts in this round
 
 - The offset, drift and channel benches set `xtrtol` to 3 before their
   transient. XSPICE cuts trtol to 1 for the search logic's A devices ("Reducing
   trtol to 1 for xspice 'A' devices" in run.log), which doubles the time
-  points. With 3 all nine offset runs checked (samples 1 to 3 at tt, ss_cold
-  and ff_hot) gave the codes of the CI run and flips within 0.01 nA of it.
+  points.
 - The clock is held low for its first period (`clock_delay` of clock.inc).
   The logic takes a start only at a falling edge after one with start low, so
-  it needs the edges at 15 us and 20 us; those at 5 us and 10 us went.
+  it needs the edges at 15 us and 20 us. Those at 5 us and 10 us went. With
+  the clock held until 25 us the search never started.
 - The offset bench's flip search starts at 16 nA and stops after five
   decisions at 1 nA. Its reach of 32 nA covers the 30 nA limit, so a flip that
-  it cannot find fails the row either way. The run ends at 161 us.
+  it cannot find fails the row either way. The run ends at 161 us. The drift
+  bench keeps 32 nA and six decisions, because its limit is 40 nA.
 - The offset bench's largest step is 500 ns in place of 250 ns.
-- The channel bench stops its clock after the falling edge at 120 us, once the
-  search is done, and steps the input 9.5 us before each reading in place of
-  18.5 us. The run ends at 150 us in place of 190 us.
+- The channel bench stops its clock after the falling edge at 120 us
+  (`clock_stop`), once the search is done, and reads each level 9.5 us after
+  its step in place of 18.5 us. The run ends at 150 us in place of 190 us.
 - The start-up bench had no largest step, so ngspice held every step to the
   20 ns print step. It now takes steps up to 100 ns and ends at 60 us, 10 us
   past the limit.
 - The supply bench takes steps up to 250 ns, starts its clock at 25 us and
-  averages over two periods from 40 us to 60 us.
+  averages over the two periods from 40 us to 60 us.
+
+Each changed bench was run at tt, ss_cold and ff_hot (the offset bench on
+samples 1 to 3 at each, the drift bench on samples 1 and 2 at tt) against the
+CI run:
 
 | figure | CI of 10ce14c | new |
 |---|---|---|
-| offset, tt samples 1 to 3: codes, trimmed flip (nA) | 11/0, 2.992; 0/1, -0.992; 0/0, -4.992 | 11/0, 3.000; 0/1, -0.996; 0/0, -4.996 |
+| offset, tt samples 1 to 3: codes p/n, trimmed flip (nA) | 11/0, 2.992; 0/1, -0.992; 0/0, -4.992 | 11/0, 3.000; 0/1, -0.996; 0/0, -4.996 |
 | offset, ss_cold samples 1 to 3 | 13/0, 4.992; 0/1, -2.992; 0/2, -4.992 | 13/0, 5.001; 0/1, -2.996; 0/2, -4.996 |
 | offset, ff_hot samples 1 to 3 | 9/0, 4.992; 0/0, -6.992; 0/0, 8.992 | 9/0, 5.000; 0/0, -6.998; 0/0, 9.000 |
+| output offset at zero codes, tt sample 1 (mV) | 21.991 | 21.989 |
+| drift, tt samples 1 and 2: codes, flip at 0 C and 70 C (nA) | 11/0, 11.000, -8.994; 0/1, -3.000, 2.993 | the same |
+| channel codes n, tt, ss_cold, ff_hot | 48, 49, 46 | 48, 49, 46 |
 | channel step, tt, ss_cold, ff_hot (kOhm) | 197.403, 216.178, 178.933 | 197.405, 216.176, 178.935 |
-| buffer margin during the search, ff_hot (mV) | 0.171 | 0.150 |
+| buffer margin during the search, tt and ff_hot (mV) | 88.375, 0.171 | 88.365, 0.150 |
 | settling after the ramp, tt, ss_cold, ff_hot (us) | 11.420, 12.240, 10.980 | 11.473, 12.282, 10.984 |
 | supply current at tt (uA) | 48.258 | 48.258 |
-| drift, tt samples 1 and 2: codes, flip at 0 C and 70 C (nA) | 11/0, 11.000, -8.994; 0/1, -3.000, 2.993 | the same |
-| booster loop at zero codes, tt, ss_cold, ff_hot (deg) | 62.1, 62.5, 62.7 | 62.14, 62.46, 62.70 |
 
-The channel codes are those of the CI run at all three corners (48, 49 and
-46 on Icaln). The buffer margin during the search at ff_hot moved by 0.02 mV
-and stays above its 0 mV limit.
+The buffer margin during the search at ff_hot moved by 0.02 mV and stays
+above its 0 mV limit. static.inc now makes the bits from one code voltage
+each, so the ac, cmloop, opmargin, noise, boostloop and start-up benches were
+run again at the three corners: transimpedance, bandwidth, both loops' phase
+margins and every opmargin figure read as in the CI run.
 
 ## Tried and not kept in this round
 
 - `xtrtol` of 7, the default. At tt sample 2 the search ended at codes 0 and 0
   in place of 0 and 1, so the trimmed flip read -8.998 nA against -0.992. That
-  sample's comparator decides its last bit within 1 nA of its flip, and with
+  sample's comparator decides its last bit within 1 nA of its flip. With
   trtol 1 or 3 the codes were those of the CI run.
 - A largest step of 1 us in the offset bench. The flip search's first steps
-  read 203 to 204 kOhm against 198.6 kOhm with 250 ns and 200 kOhm with
-  500 ns, because the settled output after a step came out about 2% high.
+  read 202 to 204 kOhm against 198.6 kOhm with 250 ns and 200.2 kOhm with
+  500 ns, because the output after a step settled about 2% high.
 - `alter` in place of `alterparam` and `reset` in the ac bench. An AC analysis
   always finds its own operating point, and with `optran 1 1 1` that is
   dynamic gmin stepping, 1,351 Newton iterations and about 9 s at tt, against
-  0.14 s for the AC sweep itself. With `alter` and no reset, gmin stepping ran
-  twice all the same, and the run took 23.6 s against 20.2 s. The ac,
-  boostloop and cmloop benches therefore spend their time in their operating
-  points, one for each analysis, and only fewer analyses would shorten them.
+  0.14 s for the AC sweep. With `alter` and no reset, gmin stepping ran twice
+  all the same, and the run took 23.6 s against 20.2 s. The ac, boostloop and
+  cmloop benches spend their time in these operating points, one for each
+  analysis, so only fewer analyses would shorten them.
 - Source stepping in place of gmin stepping (`optran 1 0 1`) failed at tt and
   fell back to the transient.
+- A DC sweep of a DAC's code in the range bench, with the bits moving in a
+  straight line between whole codes. It put the DAC cells' bit inverters at
+  mid-rail, Newton failed at 13 to 25 points of each run at ss_cold and
+  ff_hot, and the six runs took 980 s. Its null at ss_cold, code 107, also
+  disagreed with the sweeps of the input current, which leave 2.2 nA at code
+  111 (0.9 uA over the 8.1 nA step). The bench now finds the null from two
+  sweeps of the input current.
