@@ -4,9 +4,9 @@
 .include benches/flip.inc
 .param supply_ramp=1 flip_start=110u
 
-* The trimmed flip lies within one DAC step and the comparator's offset, so
-* the flip search starts at 16 nA and stops after five decisions at 1 nA. Its
-* +-32 nA reach covers the 30 nA limit.
+* The trimmed flip lies within about one DAC step of zero, so the flip search
+* starts at 16 nA and stops after five decisions at 1 nA. Its +-32 nA reach
+* covers the 30 nA limit.
 .param flip_first=16n
 
 * The clock is held low for its first period: the logic needs only the edges
@@ -26,9 +26,9 @@ save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + i(vsharen) i(vsharep)
 * XSPICE sets trtol to 1 for the A devices of the logic. A trtol of 3 cuts
-* the time points by a fifth with the same codes. The default of 7 changed the
-* last code of tt sample 2, where the comparator decides within 1 nA of its
-* flip, and 1 us steps read the flip steps 2% high.
+* the time points by a quarter with the same codes. The default of 7 changed
+* the last code of tt sample 2, where the comparator decides within 1 nA of
+* its flip, and 1 us steps read the flip steps 2% high.
 set xtrtol=3
 tran 100n 161u 0 500n uic
 

@@ -12,7 +12,7 @@ iin 0 fin dc 0
 * the codes puts the DAC's bit inverters at mid-rail, where Newton failed at
 * many points at ss_cold and ff_hot. So the null comes from two sweeps of the
 * input. At zero codes the input that nulls Vdiff, over the DAC unit, gives a
-* first code within a few steps (the DAC's step at the input is 2 to 3% below
+* first code within a few steps (the DAC's step at the input is 1 to 2% above
 * the unit). At that code the input that nulls Vdiff is the rest, to be taken
 * up by whole steps of the same DAC (Icaln for a positive offset, Icalp for a
 * negative one). meas misses a crossing between the first two points of a
