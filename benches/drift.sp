@@ -37,7 +37,7 @@ save v(vdd) v(done) v(flip_state)
 * XSPICE sets trtol to 1 for the A devices of the logic. We take 3, as the
 * offset bench does.
 set xtrtol=3
-tran 100n 116u 0 250n uic
+tran 100n 116u 0 500n uic
 wrdata drift_search.txt v(vdd) v(done)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
@@ -66,7 +66,7 @@ foreach temperature 0 70
   save v(vdd) v(flip_state)
   + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
   + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
-  tran 100n 81u 0 250n uic
+  tran 100n 81u 0 500n uic
   wrdata drift_{$temperature}.txt v(vdd) v(flip_state)
   + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
   + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)

@@ -23,7 +23,7 @@ optran 1 1 1 25n 40u 0
 dc iin -2u 2u 0.25u
 let vdiff = v(outp) - v(outn)
 meas dc offset_input when vdiff=0
-let unit = i(vunit_replica)[8] / 64
+let unit = abs(i(vunit_replica)[8]) / 64
 let first_code = floor(abs(offset_input) / unit + 0.5)
 if first_code > 127
   let first_code = 127

@@ -76,7 +76,7 @@ so the new figures of the static benches flatter them.
 | bench | runs in CI | CI of 10ce14c (s) | budget (s) | new (s) | runs measured |
 |---|---|---|---|---|---|
 | offset | 30 | 4,761 | 2,000 | 894 for 9, about 2,980 for 30 | samples 1 to 3 at each corner |
-| drift | 5 | 1,044 | 500 | 314 for 2, about 790 for 5 | samples 1 and 2 |
+| drift | 5 | 1,044 | 500 | 279 for 2, about 700 for 5 | samples 1 and 2 |
 | channel, both cases | 3, now 6 | 984 | 800 | 724 | all 6 |
 | startup | 3 | 334 | 350 with supply | 70 | all 3 |
 | supply | 1 | 131 | | 37 | 1 |
@@ -90,7 +90,7 @@ so the new figures of the static benches flatter them.
 
 With the other benches as in the CI run (cm and its fault 1,280 s, calrange
 84, model about 220, flow, tests and build about 480), the whole run comes to
-about 7,800 s before the cm bench with a DAC on and the DAC DNL bench. The
+about 7,700 s before the cm bench with a DAC on and the DAC DNL bench. The
 offset bench is the gap: at about 100 s a run its 30 runs need another third
 off.
 
@@ -108,7 +108,9 @@ off.
   decisions at 1 nA. Its reach of 32 nA covers the 30 nA limit, so a flip that
   it cannot find fails the row either way. The run ends at 161 us. The drift
   bench keeps 32 nA and six decisions, because its limit is 40 nA.
-- The offset bench's largest step is 500 ns in place of 250 ns.
+- The offset and drift benches' largest step is 500 ns in place of 250 ns
+  (drift: 279 s for samples 1 and 2 against 314 s with 250 ns, with the same
+  figures).
 - The channel bench stops its clock after the falling edge at 120 us
   (`clock_stop`), once the search is done, and reads each level 9.5 us after
   its step in place of 18.5 us. The run ends at 150 us in place of 190 us.
