@@ -75,7 +75,7 @@ so the new figures of the static benches flatter them.
 
 | bench | runs in CI | CI of 10ce14c (s) | budget (s) | new (s) | runs measured |
 |---|---|---|---|---|---|
-| offset | 30 | 4,761 | 2,000 | 894 for 9, about 2,980 for 30 | samples 1 to 3 at each corner |
+| offset | 30 | 4,761 | 2,000 | 894 for 9, 1,027 for 10, about 3,000 for 30 | samples 1 to 3 at each corner, then samples 1 to 10 at tt |
 | drift | 5 | 1,044 | 500 | 279 for 2, about 700 for 5 | samples 1 and 2 |
 | channel, both cases | 3, now 6 | 984 | 800 | 724 | all 6 |
 | startup | 3 | 334 | 350 with supply | 70 | all 3 |
@@ -121,8 +121,10 @@ off.
   averages over the two periods from 40 us to 60 us.
 
 Each changed bench was run at tt, ss_cold and ff_hot (the offset bench on
-samples 1 to 3 at each, the drift bench on samples 1 and 2 at tt) against the
-CI run:
+samples 1 to 3 at each and on all 10 at tt, the drift bench on samples 1 and
+2 at tt) against the CI run. All 10 offset samples at tt gave the codes of
+the CI run, with trimmed flips within 0.01 nA, the worst output offset at
+zero codes at 24.06 mV and the smallest share at 0.374 uA, as before.
 
 | figure | CI of 10ce14c | new |
 |---|---|---|
