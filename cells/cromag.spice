@@ -23,9 +23,10 @@ xbias vdd vss vbn vcn vcp vbcg vbs vgsen vbdac vbsf vbea cromag_bias
 xload vdd vss vcn outp outn vcmfb_load cromag_load
 xcmfb vdd vss outp outn vcm vbsf vbea vcmfb_drive cromag_cmfb
 
-* trim sources into the outputs
-xdacp vdd vss vbdac code_p6 code_p5 code_p4 code_p3 code_p2 code_p1 code_p0 outp cromag_caldac
-xdacn vdd vss vbdac code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 outn cromag_caldac
+* Trim sinks on the drains. Icalp takes current from d1, so the buffer on d1
+* carries more and outn falls, which raises Vdiff as before.
+xdacp vdd vss vbdac code_p6 code_p5 code_p4 code_p3 code_p2 code_p1 code_p0 d1 cromag_caldac
+xdacn vdd vss vbdac code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 d2 cromag_caldac
 
 * decision
 xcomp vdd vss clk outp outn cmp cromag_comp

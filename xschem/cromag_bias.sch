@@ -194,24 +194,6 @@ C {lab_pin.sym} 2780 0 0 0 {name=l92 lab=vbsf}
 C {lab_pin.sym} 2820 30 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2820 0 0 1 {name=l94 lab=vss}
 T {fixed follower-sink reference device} 2860 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MVBDAC[77:0] l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -630 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 3180 -600 0 0 {name=l96 lab=vbdac}
-C {lab_pin.sym} 3220 -570 0 1 {name=l97 lab=vbdac}
-C {lab_pin.sym} 3220 -600 0 1 {name=l98 lab=vdd}
-T {fixed DAC reference, 78 units give 8.01 nA a unit} 3260 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MVBDACC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=l99 lab=vbdac}
-C {lab_pin.sym} 3180 0 0 0 {name=l100 lab=vcn}
-C {lab_pin.sym} 3220 30 0 1 {name=l101 lab=vbdac_mid}
-C {lab_pin.sym} 3220 0 0 1 {name=l102 lab=vss}
-T {core cascode unit} 3260 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MVBDACN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=l103 lab=vbdac_mid}
-C {lab_pin.sym} 3180 300 0 0 {name=l104 lab=vbn}
-C {lab_pin.sym} 3220 330 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 3220 300 0 1 {name=l106 lab=vss}
-T {core mirror unit, 0.625 uA} 3260 320 0 0 0.2 0.2 {}
 T {wire loads} -60 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CVGSEN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l107 lab=vgsen}
@@ -264,3 +246,60 @@ C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=RGSH w=0.5e-6 l=5e-6 model=rppd body=
 C {lab_pin.sym} 1200 -480 0 0 {name=l135 lab=vgsen_high}
 C {lab_pin.sym} 1200 -420 0 0 {name=l136 lab=vgsen}
 T {8.5k, 5 mV at 0.625 uA. The lift grows with the bias, so it is kept small} 1240 -470 0 0 0.2 0.2 {}
+T {DAC reference} 4360 -1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -900 0 0 {name=MDACFEED[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 -930 0 1 {name=l201 lab=dacfeed}
+C {lab_pin.sym} 4380 -900 0 0 {name=l202 lab=dacfeed}
+C {lab_pin.sym} 4420 -870 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 4420 -900 0 1 {name=l204 lab=vdd}
+T {five units, diode, take the 0.625 uA of one core unit} 4460 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -900 0 0 {name=MDACREFP[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -930 0 1 {name=l205 lab=dacref}
+C {lab_pin.sym} 4780 -900 0 0 {name=l206 lab=dacfeed}
+C {lab_pin.sym} 4820 -870 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 4820 -900 0 1 {name=l208 lab=vdd}
+T {two of the five, 0.25 uA for 31 reference units} 4860 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -600 0 0 {name=MDACFEEDC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -630 0 1 {name=l209 lab=dacfeed}
+C {lab_pin.sym} 4380 -600 0 0 {name=l210 lab=vcn}
+C {lab_pin.sym} 4420 -570 0 1 {name=l211 lab=dacfeed_mid}
+C {lab_pin.sym} 4420 -600 0 1 {name=l212 lab=vss}
+T {core cascode unit} 4460 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -300 0 0 {name=MDACFEEDN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -330 0 1 {name=l213 lab=dacfeed_mid}
+C {lab_pin.sym} 4380 -300 0 0 {name=l214 lab=vbn}
+C {lab_pin.sym} 4420 -270 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 4420 -300 0 1 {name=l216 lab=vss}
+T {core mirror unit, 0.625 uA} 4460 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -600 0 0 {name=MDACREF[30:0] l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -630 0 1 {name=l217 lab=dacref}
+C {lab_pin.sym} 4780 -600 0 0 {name=l218 lab=vbdac_ref}
+C {lab_pin.sym} 4820 -570 0 1 {name=l219 lab=dacref_source}
+C {lab_pin.sym} 4820 -600 0 1 {name=l220 lab=vss}
+T {31 DAC units. Their drain is held near d1 by the follower, because at 8 nA a plain diode sits a few kT/q above vss and its current is 20 to 50% below a unit at 0.5 V} 4860 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MDACREFS l=0.5u w=7.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -330 0 1 {name=l221 lab=dacref_source}
+C {lab_pin.sym} 4780 -300 0 0 {name=l222 lab=vdd}
+C {lab_pin.sym} 4820 -270 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 4820 -300 0 1 {name=l224 lab=vss}
+T {switch of 31 units, always on} 4860 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -630 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 5180 -600 0 0 {name=l226 lab=dacref}
+C {lab_pin.sym} 5220 -570 0 1 {name=l227 lab=vbdac_ref}
+C {lab_pin.sym} 5220 -600 0 1 {name=l228 lab=vss}
+T {level shift: dacref sits one Vgs of this follower above vbdac_ref, near d1 at every corner} 5260 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -300 0 0 {name=MDACFOLLOWN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -330 0 1 {name=l229 lab=vbdac_ref}
+C {lab_pin.sym} 5180 -300 0 0 {name=l230 lab=vbn}
+C {lab_pin.sym} 5220 -270 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 5220 -300 0 1 {name=l232 lab=vss}
+T {core mirror unit without cascode, since vbdac_ref is under 0.25 V. In triode at ff_hot it only trims the follower's Vgs a little} 5260 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 -600 0 0 {name=CDACREF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5600 -630 0 1 {name=l233 lab=dacref}
+C {lab_pin.sym} 5600 -570 0 1 {name=l234 lab=vss}
+T {2 pF dominant pole of the reference loop, ahead of the follower and the reference gates} 5640 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5600 -300 0 0 {name=RDACFILTER w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 5600 -330 0 1 {name=l235 lab=vbdac_ref}
+C {lab_pin.sym} 5600 -270 0 1 {name=l236 lab=vbdac}
+T {100k into the gates of both DACs, the filter against the reference loop's noise. A larger value would hold vbdac back past the first trial of the search} 5640 -280 0 0 0.2 0.2 {}

@@ -82,13 +82,13 @@ C {lab_pin.sym} 580 1500 0 0 {name=l42 lab=followref}
 C {lab_pin.sym} 620 1530 0 1 {name=l43 lab=vcmfb}
 C {lab_pin.sym} 620 1500 0 1 {name=l44 lab=sourceref}
 T {wide for low Vgs, own well tied to source} 660 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mmirror l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mmirror l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l45 lab=mirror}
 C {lab_pin.sym} -20 1800 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 20 1830 0 1 {name=l47 lab=mirrordeg}
 C {lab_pin.sym} 20 1800 0 1 {name=l48 lab=vss}
 T {1/6.5 of a load sink, centers vcmfb on this diode} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mmirrorout l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mmirrorout l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l49 lab=vcmfb}
 C {lab_pin.sym} 580 1800 0 0 {name=l50 lab=mirror}
 C {lab_pin.sym} 620 1830 0 1 {name=l51 lab=outdeg}
