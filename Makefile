@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIG := signoff/cromag.toml
 comma := ,
 
-.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift clean
+.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift dac-dnl clean
 
 all: deps netlist rtl layout
 
@@ -75,13 +75,22 @@ flow:
 # is kept in the summary too.
 CROSSINGS := ss_hot ff_cold ff_hot_low sf fs ss_res_bcs ff_res_wcs
 CROSSING_BENCHES := cm calrange startup opmargin boostloop
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt) build/crossings/cm_trimmed.txt
 	cat $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
 # cm and opmargin run at each sensor bias; each run's folder is kept beside its log
 CROSSING_AT_cm := --at bias_scale=0.8,1.0,1.2
 CROSSING_AT_opmargin := --at bias_scale=0.8,1.0,1.2
+# cm with Icaln at the null of a 1.08 uA sensor offset at bias_scale 1.2, where
+# the output sinks run lowest: fast and hot at low supply only
+build/crossings/cm_trimmed.txt: all
+	@mkdir -p $(@D)
+	-signoff sim -j 1 --out build/crossings/cm_trimmed.ff_hot_low crossings/cromag_crossings.toml cm --corner ff_hot_low \
+	  --at sensor_offset=1.08e-6 --at code_n=112 --at bias_scale=1.2 > build/crossings/cm_trimmed.ff_hot_low.log 2>&1
+	grep -E "^cm " build/crossings/cm_trimmed.ff_hot_low.log | sed 's/^cm /cm_trimmed /' > $@ \
+	  || echo "cm_trimmed ff_hot_low: no result" > $@
+
 build/crossings/%.txt: all
 	@mkdir -p $(@D)
 	: > $@.tmp
@@ -178,6 +187,22 @@ build/model/drift_tt.json: all FORCE
 	done
 	python3 model/records.py drift build/model/params_tt_temp_27.json build/model/params_tt_temp_0.json \
 	  build/model/params_tt_temp_70.json --out $@ --dies $(MODEL_DIES) --seed 1 > build/model/drift_tt.txt
+
+# DNL of one trim DAC over 100 mismatch samples at each corner, outside CI
+# (build/dac_dnl/summary.txt); the dac_dnl row runs 10 of them in CI.
+DAC_DNL_CORNERS := tt ss_cold ff_hot
+DAC_DNL_SAMPLES := 100
+dac-dnl: $(DAC_DNL_CORNERS:%=build/dac_dnl/%.txt)
+	cat $^ > build/dac_dnl/summary.txt
+	cat build/dac_dnl/summary.txt
+
+build/dac_dnl/%.txt: all FORCE
+	@mkdir -p $(@D)
+	-signoff sim -j 2 --out build/dac_dnl/$* $(CONFIG) dac --corner $* --samples $(DAC_DNL_SAMPLES) \
+	  > build/dac_dnl/$*.log 2>&1
+	echo "corner = $*" > $@.tmp
+	python3 benches/dacmeas.py --spread build/dac_dnl/$*/spec/dac/$*_sample_*/dac.txt >> $@.tmp
+	mv $@.tmp $@
 
 FORCE:
 

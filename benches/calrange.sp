@@ -1,6 +1,7 @@
-* cromag calrange: input-referred correction of each DAC at full code
+* cromag calrange: input-referred correction of each DAC at full code, and its mean step
 * One power-up transient holds each state for 20 us: Iin at -0.5 uA and
 * +0.5 uA for the DC transimpedance, then zero codes and each DAC at full code.
+* The step is judged against 8 nA times bias_scale, because vbdac follows ibias.
 .include benches/channel.inc
 .param supply_ramp=1
 
@@ -24,11 +25,13 @@ rcoden2 code_n_level code_n2 1k
 rcoden1 code_n_level code_n1 1k
 rcoden0 code_n_level code_n0 1k
 
+vstep_nominal step_nominal 0 {8n*bias_scale}
+
 iin 0 fin pwl(0 0 40u 0 40.05u -0.5u 60u -0.5u 60.05u 0.5u 80u 0.5u 80.05u 0)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(step_nominal)
 tran 100n 140u 0 250n uic
 let vdiff = v(outp) - v(outn)
 meas tran low avg vdiff from=55u to=60u
@@ -41,8 +44,18 @@ let rt = (high - low) / 1u
 let pos_ua = 1e6 * (with_p - zero) / rt
 let neg_ua = 1e6 * (zero - with_n) / rt
 let rt_kohm = rt / 1e3
+
+* the worse of the two DACs' mean steps, in percent of nominal
+let nominal = v(step_nominal)[0]
+let error_p = 100 * (pos_ua * 1e-6 / 127 / nominal - 1)
+let error_n = 100 * (neg_ua * 1e-6 / 127 / nominal - 1)
+let step_error_pct = error_p
+if abs(error_n) > abs(error_p)
+  let step_error_pct = error_n
+end
 echo "pos_ua = $&pos_ua"
 echo "neg_ua = $&neg_ua"
 echo "rt_dc_kohm = $&rt_kohm"
+echo "step_error_pct = $&step_error_pct"
 .endc
 .end

@@ -57,16 +57,39 @@ def major_dnl(currents):
     return {code: (levels[code + 1] - levels[code]) / lsb - 1 for code in MAJOR_CODES}, lsb
 
 
+def spread(paths):
+    """Mean, sigma and most negative DNL at each major transition over many samples."""
+    if len(paths) < 2:
+        raise DacDataError("a spread needs two samples or more")
+    values = np.array([[major_dnl(read(path))[0][code] for code in MAJOR_CODES] for path in paths])
+    return {code: (values[:, index].mean(), values[:, index].std(ddof=1), values[:, index].min())
+            for index, code in enumerate(MAJOR_CODES)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="the dac bench's table: code, current, drain voltage")
+    parser.add_argument("data", nargs="+", help="the dac bench's tables: code, current, drain voltage")
+    parser.add_argument("--spread", action="store_true",
+                        help="mean, sigma and most negative DNL at each major transition over the samples given")
     args = parser.parse_args(argv)
     try:
-        currents = read(args.data)
-        dnl, lsb = major_dnl(currents)
+        if args.spread:
+            table = spread(args.data)
+        elif len(args.data) == 1:
+            currents = read(args.data[0])
+            dnl, lsb = major_dnl(currents)
+        else:
+            raise DacDataError("one table, or --spread over several")
     except DacDataError as error:
         print(f"dacmeas: {error}", file=sys.stderr)
         return 1
+
+    if args.spread:
+        print(f"samples = {len(args.data)}")
+        print("transition mean_lsb sigma_lsb worst_lsb")
+        for code, (mean, sigma, worst) in table.items():
+            print(f"{code}-{code + 1} {mean:.4f} {sigma:.4f} {worst:.4f}")
+        return 0
 
     # the sum of the bits must give the full code, or the bits did not add up
     superposition = code_currents(currents)[FULL_CODE] - currents[FULL_CODE]

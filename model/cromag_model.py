@@ -5,11 +5,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-# Where the trim DACs put their current. The present cells source Icalp into
-# outp and Icaln into outn ("outputs"). The planned cells sink Icalp from d1
-# and Icaln from d2 ("drains"), where the buffers carry the current to the
-# outputs with their own gain. Both raise Vdiff for Icalp.
-DAC_INJECTION = "outputs"
+# Where the trim DACs put their current. The cells sink Icalp from d1 and
+# Icaln from d2 ("drains"), where the buffers carry the current to the outputs
+# with their own gain. The first cells sourced into outp and outn ("outputs").
+# Both raise Vdiff for Icalp.
+DAC_INJECTION = "drains"
 INJECTION_POINTS = ("outputs", "drains")
 
 CODE_BITS = 7

@@ -299,7 +299,7 @@ C {sg13g2_pr/cap_cmim.sym} 5600 -600 0 0 {name=CDACREF model=cap_cmim w=36e-6 l=
 C {lab_pin.sym} 5600 -630 0 1 {name=l233 lab=dacref}
 C {lab_pin.sym} 5600 -570 0 1 {name=l234 lab=vss}
 T {2 pF dominant pole of the reference loop, ahead of the follower and the reference gates} 5640 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5600 -300 0 0 {name=RDACFILTER w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} 5600 -300 0 0 {name=RDACFILTER w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 -330 0 1 {name=l235 lab=vbdac_ref}
 C {lab_pin.sym} 5600 -270 0 1 {name=l236 lab=vbdac}
-T {100k into the gates of both DACs, the filter against the reference loop's noise. A larger value would hold vbdac back past the first trial of the search} 5640 -280 0 0 0.2 0.2 {}
+T {20k into the gates of both DACs, against the reference loop's noise. Off units leak gate current from their lifted sources, and a larger value turns that into a code-dependent vbdac} 5640 -280 0 0 0.2 0.2 {}

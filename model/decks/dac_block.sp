@@ -1,4 +1,4 @@
-* cromag model: DAC bit currents on the core block's vbdac, one bit at a time
+* cromag model: DAC bit currents on the core block's vbdac, one bit at a time, sunk from a drain
 
 * The bench gives vbdac, from the core block at the same corner, and dac_hold.
 vdd vdd 0 {vdd}
@@ -14,9 +14,9 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 xdac vdd 0 vbdac code6 code5 code4 code3 code2 code1 code0 iout cromag_caldac
 
-* output held where the DAC injects, through a meter
+* drain held at d1 through a meter that reads the sunk current as positive
 vhold hold 0 {dac_hold}
-vdac iout hold 0
+vdac hold iout 0
 
 .control
 set num_threads=1
