@@ -82,26 +82,26 @@ C {lab_pin.sym} 580 1500 0 0 {name=l42 lab=followref}
 C {lab_pin.sym} 620 1530 0 1 {name=l43 lab=vcmfb}
 C {lab_pin.sym} 620 1500 0 1 {name=l44 lab=sourceref}
 T {wide for low Vgs, own well tied to source} 660 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mmirror l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mmirror l=18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l45 lab=mirror}
 C {lab_pin.sym} -20 1800 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 20 1830 0 1 {name=l47 lab=mirrordeg}
 C {lab_pin.sym} 20 1800 0 1 {name=l48 lab=vss}
-T {1/6.5 of a load sink, centers vcmfb on this diode} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mmirrorout l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 1/7 of a load sink, centers vcmfb on this diode} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mmirrorout l=18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l49 lab=vcmfb}
 C {lab_pin.sym} 580 1800 0 0 {name=l50 lab=mirror}
 C {lab_pin.sym} 620 1830 0 1 {name=l51 lab=outdeg}
 C {lab_pin.sym} 620 1800 0 1 {name=l52 lab=vss}
-T {1/6.5 of a load sink, centers vcmfb on this diode} 660 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=Rmirror w=0.5e-6 l=38.85e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
+T {about 1/7 of a load sink, centers vcmfb on this diode} 660 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=Rmirror w=0.5e-6 l=38.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2070 0 1 {name=l53 lab=mirrordeg}
 C {lab_pin.sym} 0 2130 0 1 {name=l54 lab=vss}
-T {325k, 6.5 times the sink degeneration} 40 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2100 0 0 {name=Rmirrorout w=0.5e-6 l=38.85e-6 model=rppd body=vss spiceprefix=X b=15 m=1}
+T {20k, small, because its drop with the whole tail in it adds to the floor of vcmfb} 40 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 2100 0 0 {name=Rmirrorout w=0.5e-6 l=38.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2070 0 1 {name=l55 lab=outdeg}
 C {lab_pin.sym} 600 2130 0 1 {name=l56 lab=vss}
-T {325k, 6.5 times the sink degeneration} 640 2080 0 0 0.2 0.2 {}
+T {20k, small, because its drop with the whole tail in it adds to the floor of vcmfb} 640 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Ccomp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 1 {name=l57 lab=vcmfb}
 C {lab_pin.sym} 1200 1830 0 1 {name=l58 lab=vss}

@@ -30,18 +30,18 @@ C {lab_pin.sym} 580 300 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 620 330 0 1 {name=l11 lab=sinkn}
 C {lab_pin.sym} 620 300 0 1 {name=l12 lab=vss}
 T {48u, Vgs near 55 mV at ff_hot keeps the sink saturated at vcn 0.39 V} 660 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msinkp l=16u w=3.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msinkp l=11.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=sinkp}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=vcmfb}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=degp}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-T {6.5 times the error amplifier load, 52 um2 for matching. A quarter of the first cut's W/L, so that vcmfb at its floor leaves about 0.1 uA at ff, 1.08 V, 85 C} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Msinkn l=16u w=3.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 7 times the error amplifier load, 52 um2 for matching. Half the first cut's W/L, so that the sink turns down to the 0.2 uA that a full trim leaves at ff, 1.08 V, 85 C} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Msinkn l=11.5u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l17 lab=sinkn}
 C {lab_pin.sym} 580 600 0 0 {name=l18 lab=vcmfb}
 C {lab_pin.sym} 620 630 0 1 {name=l19 lab=degn}
 C {lab_pin.sym} 620 600 0 1 {name=l20 lab=vss}
-T {6.5 times the error amplifier load, 52 um2 for matching. A quarter of the first cut's W/L, so that vcmfb at its floor leaves about 0.1 uA at ff, 1.08 V, 85 C} 660 580 0 0 0.2 0.2 {}
+T {about 7 times the error amplifier load, 52 um2 for matching. Half the first cut's W/L, so that the sink turns down to the 0.2 uA that a full trim leaves at ff, 1.08 V, 85 C} 660 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rdegp w=1e-6 l=37.7e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l21 lab=degp}
 C {lab_pin.sym} 0 930 0 1 {name=l22 lab=vss}

@@ -19,8 +19,9 @@ runs beside them in the benches.
 | magfet (bench model) | d1 d2 gate src fin vss, parameter offset (geometric Id1 - Id2, default 0) |
 
 Polarity: the buffer on d1 drives outn and the buffer on d2 drives outp, so
-Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). The Icalp DAC sources into outp
-and the Icaln DAC into outn. The comparator has inp on outp and inn on outn,
+Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). The Icalp DAC sinks from d1 and
+the Icaln DAC from d2, so a code on Icalp makes the buffer on d1 carry more,
+outn falls and Vdiff rises. The comparator has inp on outp and inn on outn,
 and cmp is 1 when outp was above outn at the last rising clock edge.
 
 ## Bias conventions
@@ -40,7 +41,7 @@ by width or by parallel units.
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
 | vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
-| vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
+| vbdac | cromag_bias | 31 DAC units (sg13_lv_nmos w=1u l=64u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 8.06 nA a unit |
 
 The input stack runs from vdd through 117k of rppd (11 segments of 20u by
 0.5u, 73 mV at 0.625 uA and tt), the PMOS unit (w=6u l=6u), the PMOS cascode
@@ -71,3 +72,61 @@ The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
 they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14, from a
 scratch DC sweep of one half, schematic), so the
 sensor replica in cromag_bias uses the same length and current density.
+
+## Trim DACs
+
+Each cromag_caldac is a 7-bit binary-weighted NMOS current sink of 127
+separate units (sg13_lv_nmos w=1u l=64u), 8 nA each at bias_scale 1. cromag
+puts the Icalp instance on d1 (code_p) and the Icaln instance on d2 (code_n).
+After a trim both buffers carry the share plus half the sensor offset, so
+neither side is starved.
+
+Each bit's units share one source node. An NMOS switch (l=0.5u, 0.25 um of
+width a unit) pulls it to vss when the bit is on, and a PMOS beside it lifts it
+to vdd when the bit is off. An off unit then sees a negative gate-source
+voltage towards both ends, so d1 sees only the unit drains and no dump path is
+needed. The codes reach the switches through two minimum inverters, as the
+search's bridge outputs need buffering.
+
+| bit | units | switch width |
+|---|---|---|
+| 6 | 64 | 16 um |
+| 5 | 32 | 8 um |
+| 4 | 16 | 4 um |
+| 3 | 8 | 2 um |
+| 2 | 4 | 1 um |
+| 1 | 2 | 0.5 um |
+| 0 | 1 | 0.25 um |
+
+The reference in cromag_bias is 31 units of the same size with a switch of
+7.75 um that is always on. One core mirror unit (vbn) feeds a PMOS diode of
+five units, two more PMOS units give the reference 0.25 uA, and an NMOS
+follower from the reference's drain (dacref) to its gate (vbdac_ref) closes
+the loop. That holds dacref one follower Vgs above vbdac, between 0.45 and
+0.70 V over the corners, because a unit's current rises about 3.5% for every
+0.1 V on its drain, and a plain diode at 8 nA would sit at only 0.1 to 0.2 V.
+2 pF of MIM on dacref is the loop's dominant pole. vbdac_ref reaches the DAC
+gates through 20k of rppd (RDACFILTER).
+
+| figure (dac bench, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit step | 8.09 nA | 7.68 nA | 8.79 nA |
+| dacref against the held drain | 0.58 / 0.50 V | 0.70 / 0.45 V | 0.45 / 0.57 V |
+| current at code 0 | 2.6 pA | 0 | 0.10 nA |
+
+Each drain sees 0.13 pF from one DAC at tt, code 0 (0.12 pF of unit drains
+with the kit's unshared junctions, and 10 fF of wiring). A layout in which two
+units share each drain brings that to about 0.11 pF.
+
+## Output sinks
+
+The load's sinks (w=4.5u l=11.5u, 50k of degeneration, cascoded by vcn) have
+half the W/L of the first cut, and the error amplifier's NMOS mirror
+(w=1u l=18u, 325k) is about 1/7 of a sink, so vcmfb still centres on that
+diode. After a trim at the drains the buffers take up to 1.29 uA while the
+loads give 1.48 uA at 1.08 V with res wcs, so a sink must turn down to about
+0.15 uA at ff, 1.08 V, 85 C, where vcmfb has its floor near 0.16 V. At 1.32 V
+and bias_scale 0.8 the same sink must still carry about 2.4 uA under the error
+amplifier's ceiling. A quarter of the first cut's W/L reached the bottom, but
+at ff_hot the output common mode then sat 19.8 mV high at zero codes.
+
