@@ -283,12 +283,12 @@ C {lab_pin.sym} 4780 -300 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 4820 -270 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 4820 -300 0 1 {name=l224 lab=vss}
 T {switch of 31 units, always on} 4860 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -630 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 5180 -600 0 0 {name=l226 lab=dacref}
 C {lab_pin.sym} 5220 -570 0 1 {name=l227 lab=vbdac_ref}
 C {lab_pin.sym} 5220 -600 0 1 {name=l228 lab=vss}
-T {level shift: dacref sits one Vgs of this follower above vbdac_ref, near d1 at every corner} 5260 -580 0 0 0.2 0.2 {}
+T {level shift, so dacref sits one follower Vgs above vbdac_ref, within 0.25 V of d1 over the corners} 5260 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -300 0 0 {name=MDACFOLLOWN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -330 0 1 {name=l229 lab=vbdac_ref}
 C {lab_pin.sym} 5180 -300 0 0 {name=l230 lab=vbn}

@@ -42,14 +42,14 @@ C {lab_pin.sym} 580 600 0 0 {name=l18 lab=vcmfb}
 C {lab_pin.sym} 620 630 0 1 {name=l19 lab=degn}
 C {lab_pin.sym} 620 600 0 1 {name=l20 lab=vss}
 T {about 7 times the error amplifier load, 52 um2 for matching. Half the first cut's W/L, so that the sink turns down to the 0.2 uA that a full trim leaves at ff, 1.08 V, 85 C} 660 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rdegp w=1e-6 l=37.7e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rdegp w=1e-6 l=37.7e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l21 lab=degp}
 C {lab_pin.sym} 0 930 0 1 {name=l22 lab=vss}
-T {50k, cuts sink gm, offset and flicker} 40 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=Rdegn w=1e-6 l=37.7e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+T {30k, cuts sink gm, offset and flicker. More drops too much of the sink's headroom at 2.4 uA} 40 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=Rdegn w=1e-6 l=37.7e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 600 870 0 1 {name=l23 lab=degn}
 C {lab_pin.sym} 600 930 0 1 {name=l24 lab=vss}
-T {50k, cuts sink gm, offset and flicker} 640 880 0 0 0.2 0.2 {}
+T {30k, cuts sink gm, offset and flicker. More drops too much of the sink's headroom at 2.4 uA} 640 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cwirep model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 1200 30 0 1 {name=l26 lab=vss}
