@@ -283,22 +283,22 @@ C {lab_pin.sym} 4780 -300 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 4820 -270 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 4820 -300 0 1 {name=l224 lab=vss}
 T {switch of 31 units, always on} 4860 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -630 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 5180 -600 0 0 {name=l226 lab=dacref}
 C {lab_pin.sym} 5220 -570 0 1 {name=l227 lab=vbdac_ref}
 C {lab_pin.sym} 5220 -600 0 1 {name=l228 lab=vss}
-T {level shift, so dacref sits one follower Vgs above vbdac_ref, within 0.25 V of d1 over the corners} 5260 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -300 0 0 {name=MDACFOLLOWN l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {level shift, so dacref sits one follower Vgs above vbdac_ref, within about 0.15 V of d1 over the corners} 5260 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -300 0 0 {name=MDACFOLLOWN[3:0] l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -330 0 1 {name=l229 lab=vbdac_ref}
 C {lab_pin.sym} 5180 -300 0 0 {name=l230 lab=vbn}
 C {lab_pin.sym} 5220 -270 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 5220 -300 0 1 {name=l232 lab=vss}
-T {core mirror unit without cascode, since vbdac_ref is under 0.25 V. In triode at ff_hot it only trims the follower's Vgs a little} 5260 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 -600 0 0 {name=CDACREF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {four core mirror units without cascode, since vbdac_ref is under 0.25 V. 2.5 uA puts the follower's pole, with both DACs' gates on it through 20k, above the loop's crossover} 5260 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 -600 0 0 {name=CDACREF model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -630 0 1 {name=l233 lab=dacref}
 C {lab_pin.sym} 5600 -570 0 1 {name=l234 lab=vss}
-T {2 pF dominant pole of the reference loop, ahead of the follower and the reference gates} 5640 -580 0 0 0.2 0.2 {}
+T {4 pF dominant pole of the reference loop. With only 0.625 uA in the follower, 2 pF left the loop ringing after each code change, and more than 4 pF holds vbdac back past 20 us after the supply ramp} 5640 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5600 -300 0 0 {name=RDACFILTER w=0.5e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 -330 0 1 {name=l235 lab=vbdac_ref}
 C {lab_pin.sym} 5600 -270 0 1 {name=l236 lab=vbdac}
