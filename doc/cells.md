@@ -102,17 +102,20 @@ The reference in cromag_bias is 31 units of the same size with a switch of
 7.75 um that is always on. One core mirror unit (vbn) feeds a PMOS diode of
 five units, two more PMOS units give the reference 0.25 uA, and an NMOS
 follower from the reference's drain (dacref) to its gate (vbdac_ref) closes
-the loop. That holds dacref one follower Vgs above vbdac, between 0.45 and
-0.70 V over the corners, because a unit's current rises about 3.5% for every
-0.1 V on its drain, and a plain diode at 8 nA would sit at only 0.1 to 0.2 V.
-2 pF of MIM on dacref is the loop's dominant pole. vbdac_ref reaches the DAC
-gates through 20k of rppd (RDACFILTER).
+the loop. The follower holds dacref one Vgs above vbdac, near d1, because a
+unit's current rises about 3.5% for every 0.1 V on its drain and a plain diode
+at 8 nA would sit at only 0.1 to 0.2 V. The follower runs at 2.5 uA so that
+its pole, with both DACs' gates on it, stays above the loop's crossover, and
+4 pF of MIM on dacref is the dominant pole. vbdac_ref reaches the DAC gates
+through 20k of rppd (RDACFILTER). vbdac is settled 10 us after the supply
+ramp at tt.
 
-| figure (dac bench, schematic) | tt | ss_cold | ff_hot |
+| figure (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| unit step | 8.09 nA | 7.68 nA | 8.79 nA |
-| dacref against the held drain | 0.58 / 0.50 V | 0.70 / 0.45 V | 0.45 / 0.57 V |
-| current at code 0 | 2.6 pA | 0 | 0.10 nA |
+| unit step, dac bench, mean of 10 samples | 8.16 nA | 7.77 nA | 8.86 nA |
+| mean step from calrange, against 8 nA | +2.1% | -3.1% | +11.4% |
+| current at code 0, dac bench | 2.6 pA | 0 | 0.10 nA |
+| most negative DNL at a major transition, 10 samples | -0.25 LSB | -0.28 LSB | -0.22 LSB |
 
 Each drain sees 0.13 pF from one DAC at tt, code 0 (0.12 pF of unit drains
 with the kit's unshared junctions, and 10 fF of wiring). A layout in which two
@@ -120,13 +123,12 @@ units share each drain brings that to about 0.11 pF.
 
 ## Output sinks
 
-The load's sinks (w=4.5u l=11.5u, 50k of degeneration, cascoded by vcn) have
-half the W/L of the first cut, and the error amplifier's NMOS mirror
-(w=1u l=18u, 325k) is about 1/7 of a sink, so vcmfb still centres on that
-diode. After a trim at the drains the buffers take up to 1.29 uA while the
-loads give 1.48 uA at 1.08 V with res wcs, so a sink must turn down to about
-0.15 uA at ff, 1.08 V, 85 C, where vcmfb has its floor near 0.16 V. At 1.32 V
-and bias_scale 0.8 the same sink must still carry about 2.4 uA under the error
-amplifier's ceiling. A quarter of the first cut's W/L reached the bottom, but
-at ff_hot the output common mode then sat 19.8 mV high at zero codes.
-
+The load's sinks (w=4.5u l=11.5u, 30k of degeneration, cascoded by vcn) have
+half the W/L of the first cut. The error amplifier's NMOS mirror is about 1/7
+of a sink (w=1u l=18u), so vcmfb centres on its diode, and it has only 20k of
+degeneration, because its drop with the whole tail in it sets the floor of
+vcmfb. After a trim at the drains the buffers take up to 1.29 uA while the
+loads give 1.48 uA at 1.08 V with res wcs, so at ff, 1.08 V, 85 C a sink must
+turn down to about 0.2 uA. At 1.32 V and bias_scale 0.8 with zero codes the
+same sink must still carry about 2.4 uA. The cm bench puts the output common
+mode 22.9 mV low in the first case and 5.9 mV high in the second.
