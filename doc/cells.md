@@ -131,4 +131,5 @@ vcmfb. After a trim at the drains the buffers take up to 1.29 uA while the
 loads give 1.48 uA at 1.08 V with res wcs, so at ff, 1.08 V, 85 C a sink must
 turn down to about 0.2 uA. At 1.32 V and bias_scale 0.8 with zero codes the
 same sink must still carry about 2.4 uA. The cm bench puts the output common
-mode 22.9 mV low in the first case and 5.9 mV high in the second.
+mode 24.9 mV low in the first case (against the 30 mV row) and 3.9 mV high in
+the second.
