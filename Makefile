@@ -88,8 +88,9 @@ build/crossings/cm_trimmed.txt: all
 	@mkdir -p $(@D)
 	-signoff sim -j 1 --out build/crossings/cm_trimmed.ff_hot_low crossings/cromag_crossings.toml cm --corner ff_hot_low \
 	  --at sensor_offset=1.08e-6 --at code_n=112 --at bias_scale=1.2 > build/crossings/cm_trimmed.ff_hot_low.log 2>&1
-	grep -E "^cm " build/crossings/cm_trimmed.ff_hot_low.log | sed 's/^cm /cm_trimmed /' > $@ \
-	  || echo "cm_trimmed ff_hot_low: no result" > $@
+	grep -E "^cm " build/crossings/cm_trimmed.ff_hot_low.log > $@.tmp \
+	  && sed 's/^cm /cm_trimmed /' $@.tmp > $@ || echo "cm_trimmed ff_hot_low: no result" > $@
+	rm -f $@.tmp
 
 build/crossings/%.txt: all
 	@mkdir -p $(@D)
