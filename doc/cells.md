@@ -117,6 +117,10 @@ ramp at tt.
 | current at code 0, dac bench | 2.6 pA | 0 | 0.10 nA |
 | most negative DNL at a major transition, 10 samples | -0.25 LSB | -0.28 LSB | -0.22 LSB |
 
+Over 100 mismatch samples (make dac-dnl) the DNL sigma from code 63 to 64 is
+0.13, 0.15 and 0.11 LSB at tt, ss_cold and ff_hot, and no sample falls below
+-0.32 LSB at any major transition.
+
 Each drain sees 0.13 pF from one DAC at tt, code 0 (0.12 pF of unit drains
 with the kit's unshared junctions, and 10 fF of wiring). A layout in which two
 units share each drain brings that to about 0.11 pF.
