@@ -2,7 +2,7 @@
 
 A unit of w=1u l=16u at 8 nA needs only 0.16 V of gate-source voltage at tt (0.08 V at ff_hot, 0.23 V at ss_cold), and its current rises about 3.5% for every 0.1 V on its drain. A plain diode therefore runs its units 20 to 50% above the reference current once they sit at d1. We hold the reference's drain up with an NMOS follower. The reference units (dacref) are fed 0.25 uA from a PMOS mirror of one core unit, and the follower, with its gate on dacref and its source on vbdac_ref, closes the loop, so dacref sits one follower Vgs above vbdac. A MIM on dacref is the loop's dominant pole.
 
-The follower's Vgs falls at fast and hot corners just as vbdac does, so dacref does not track d1 exactly. In the dac bench dacref sat at 0.58, 0.70 and 0.45 V against a drain of 0.50, 0.45 and 0.57 V at tt, ss_cold and ff_hot, and the unit step came out 8.09, 7.68 and 8.79 nA (1.2%, -4.0% and 9.9% off 8 nA). A cascode held at dref would track better, but the node above it then has to sit a level shift above vbdac, and the shift that fits under vdd at ss_cold, 1.08 V, does not clear the cascode at ff_hot.
+The follower's Vgs falls at fast and hot corners just as vbdac does, so dacref does not track d1 exactly. With the first follower (w=1u l=8u at 0.625 uA) the dac bench put dacref at 0.58, 0.70 and 0.45 V against a drain of 0.50, 0.45 and 0.57 V at tt, ss_cold and ff_hot, and the unit step at 8.09, 7.68 and 8.79 nA. The present follower runs at the same density (w=4u l=8u at 2.5 uA), and the mean step over 10 samples is 8.16, 7.77 and 8.86 nA, while calrange reads the mean step 2.1% high, 3.1% low and 11.4% high. A cascode held at dref would track better, but the node above it then has to sit a level shift above vbdac, and the shift that fits under vdd at ss_cold, 1.08 V, does not clear the cascode at ff_hot.
 
 Three traps on the way:
 - A single reference device of w=8u stood for eight units and gave 3.8 nA a unit in place of 8. Narrow sg13_lv devices carry a different current density, so the reference is built from 31 separate units of the DAC's own size.
