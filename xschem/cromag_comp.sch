@@ -10,6 +10,7 @@ C {ipin.sym} -600 -560 0 0 {name=p3 lab=clk}
 C {ipin.sym} -600 -540 0 0 {name=p4 lab=inp}
 C {ipin.sym} -600 -520 0 0 {name=p5 lab=inn}
 C {opin.sym} -600 -500 0 0 {name=p6 lab=cmp}
+C {ipin.sym} -600 -480 0 0 {name=p7 lab=vbn}
 T {clock buffer} -200 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=clk_b}
@@ -44,16 +45,16 @@ C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {weak tail, slow integration for gain} -20 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l21 lab=xa}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 380 300 0 0 {name=l22 lab=prep}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {2 um2, offset left to the search, kick returned by CKP and CKN} 380 350 0 0 0.15 0.15 {}
+T {2 um2, its offset divided by the preamplifier's gain} 380 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l25 lab=xb}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=inn}
+C {lab_pin.sym} 780 300 0 0 {name=l26 lab=pren}
 C {lab_pin.sym} 820 330 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
-T {2 um2, offset left to the search, kick returned by CKP and CKN} 780 350 0 0 0.15 0.15 {}
+T {2 um2, its offset divided by the preamplifier's gain} 780 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l29 lab=outa}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=outb}
@@ -223,13 +224,13 @@ C {lab_pin.sym} 420 1830 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 420 1800 0 1 {name=l136 lab=vss}
 T {fall timed to the precharge} 380 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CKP model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 1 {name=l137 lab=inp}
+C {lab_pin.sym} 800 1770 0 1 {name=l137 lab=prep}
 C {lab_pin.sym} 800 1830 0 1 {name=l138 lab=kick_drive}
-T {about 10 fF, returns the charge the pair takes at each edge} 780 1850 0 0 0.15 0.15 {}
+T {about 10 fF, returns the charge the latch pair takes at each edge, so less of it reaches the inputs} 780 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CKN model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 1 {name=l139 lab=inn}
+C {lab_pin.sym} 1200 1770 0 1 {name=l139 lab=pren}
 C {lab_pin.sym} 1200 1830 0 1 {name=l140 lab=kick_drive}
-T {about 10 fF, returns the charge the pair takes at each edge} 1180 1850 0 0 0.15 0.15 {}
+T {matches CKP} 1180 1850 0 0 0.15 0.15 {}
 T {internal wire loads} -200 2090 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 1 {name=l141 lab=xa}
@@ -267,3 +268,44 @@ C {sg13g2_pr/cap_cpara.sym} 3200 2100 0 0 {name=CW9 model=cparasitic C=5f spicep
 C {lab_pin.sym} 3200 2070 0 1 {name=l157 lab=cmp}
 C {lab_pin.sym} 3200 2130 0 1 {name=l158 lab=vss}
 T {route to the search logic} 3180 2150 0 0 0.15 0.15 {}
+T {preamplifier} -200 2390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MPREP l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l159 lab=pren}
+C {lab_pin.sym} -20 2400 0 0 {name=l160 lab=inp}
+C {lab_pin.sym} 20 2430 0 1 {name=l161 lab=pre_tail}
+C {lab_pin.sym} 20 2400 0 1 {name=l162 lab=vss}
+T {64 um2 for 0.49 mV of Vt sigma; 16u wide, not 32u, halves the overlap that carries the latch's kick to the input} -20 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MPREN l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l163 lab=prep}
+C {lab_pin.sym} 380 2400 0 0 {name=l164 lab=inn}
+C {lab_pin.sym} 420 2430 0 1 {name=l165 lab=pre_tail}
+C {lab_pin.sym} 420 2400 0 1 {name=l166 lab=vss}
+T {matches MPREP} 380 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MPRET1 l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l167 lab=pre_tail}
+C {lab_pin.sym} 780 2400 0 0 {name=l168 lab=vbn}
+C {lab_pin.sym} 820 2430 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 820 2400 0 1 {name=l170 lab=vss}
+T {core mirror unit on vbn; no cascode, so the pair keeps room at 0.65 V in} 780 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MPRET2 l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l171 lab=pre_tail}
+C {lab_pin.sym} 1180 2400 0 0 {name=l172 lab=vbn}
+C {lab_pin.sym} 1220 2430 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l174 lab=vss}
+T {second unit, about 1.4 uA in all} 1180 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RPREP w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=29 m=1}
+C {lab_pin.sym} 1600 2370 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1600 2430 0 1 {name=l176 lab=prep}
+T {about 480k in 30 segments, gain 6 to 9 over the corners with the latch at 0.7 V or more} 1580 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RPREN w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=29 m=1}
+C {lab_pin.sym} 2000 2370 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 2000 2430 0 1 {name=l178 lab=pren}
+T {matches RPREP} 1980 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2400 0 0 {name=CPREP model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 1 {name=l179 lab=prep}
+C {lab_pin.sym} 2400 2430 0 1 {name=l180 lab=vss}
+T {about 25 fF, takes the rest of the latch's kick; settling stays near 0.4 us} 2380 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2400 0 0 {name=CPREN model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 2370 0 1 {name=l181 lab=pren}
+C {lab_pin.sym} 2800 2430 0 1 {name=l182 lab=vss}
+T {matches CPREP} 2780 2450 0 0 0.15 0.15 {}
