@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIG := signoff/cromag.toml
 comma := ,
 
-.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift clean
+.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift comp-offset clean
 
 all: deps netlist rtl layout
 
@@ -178,6 +178,25 @@ build/model/drift_tt.json: all FORCE
 	done
 	python3 model/records.py drift build/model/params_tt_temp_27.json build/model/params_tt_temp_0.json \
 	  build/model/params_tt_temp_70.json --out $@ --dies $(MODEL_DIES) --seed 1 > build/model/drift_tt.txt
+
+# The comparator's offset over 100 mismatch samples at each corner, outside CI
+# (make comp-offset), into build/comp/offset.txt. Every corner runs even when
+# one misses a row, and the target then fails after the summary is written.
+COMP_CORNERS := tt ss_cold ff_hot
+COMP_SAMPLES := 100
+
+comp-offset: build/comp/offset.txt
+build/comp/offset.txt: all FORCE
+	@mkdir -p $(@D)
+	rm -f $@
+	status=0; \
+	for corner in $(COMP_CORNERS); do \
+	  signoff sim -j 2 --out build/comp/runs/$$corner $(CONFIG) comp --corner $$corner --samples $(COMP_SAMPLES) \
+	    > build/comp/$$corner.log 2>&1 || status=1; \
+	done; \
+	python3 benches/compstats.py --samples $(COMP_SAMPLES) \
+	  $(foreach corner,$(COMP_CORNERS),$(corner)=build/comp/runs/$(corner)/spec/comp) > $@.tmp || exit 1; \
+	mv $@.tmp $@; cat $@; exit $$status
 
 FORCE:
 

@@ -33,11 +33,11 @@ CHANNEL_SHARE_REL = 0.02
 CHANNEL_SHARE_A = 1e-9
 
 # The comparator block runs the offset bench's flip search (benches/flip.inc)
-# from 10 us, 100 mV at the comparator for each uA of its state. A search is
+# from 10 us, 10 mV at the comparator for each uA of its state. A search is
 # valid within twice its first step, and its last decision is at the rising
 # edge 5 us after the start of its last period.
 COMPARATOR_FLIP_START = 10e-6
-COMPARATOR_SEARCH_SPAN = 2 * flip.FIRST * 100e3
+COMPARATOR_SEARCH_SPAN = 2 * flip.FIRST * 10e3
 COMPARATOR_LAST_DECISION = COMPARATOR_FLIP_START + 5e-6 + (flip.DECISIONS - 1) * flip.PERIOD
 
 # seeded instances of each mismatch contributor, when a record asks for them
@@ -235,7 +235,7 @@ def comparator_block(runner):
 
 
 def parse_comparator(folder):
-    stage_p, stage_n = single(folder, "comparator_stage.txt", "i(vdrainp)", "i(vdrainn)")
+    (pair_current,) = single(folder, "comparator_stage.txt", "pair_current")
     time, offset, clock, drain_a, drain_b = read(folder, "comparator_tran.txt", "time", "offset", "v(clk)",
                                                  "v(xcomp.xa)", "v(xcomp.xb)")
     time = time.real
@@ -248,14 +248,16 @@ def parse_comparator(folder):
     supply = float(np.max(clock.real))
     decision = decision_time(time, clock.real, drain_a.real, drain_b.real, COMPARATOR_LAST_DECISION, supply / 2)
 
-    noise_f, density = read(folder, "comparator_noise.txt", "frequency", "inoise_spectrum")
-    bandwidth = 1 / (2 * decision)
-    level = float(np.interp(np.log10(bandwidth), np.log10(noise_f.real), density.real))
+    # the preamplifier's own output pole sets the band that the latch sees
+    noise_f, input_density, output_density = read(folder, "comparator_noise.txt", "frequency", "inoise_spectrum",
+                                                  "onoise_spectrum")
+    gain = float(output_density.real[0] / input_density.real[0])
+    output_rms = float(np.sqrt(np.trapezoid(output_density.real**2, noise_f.real)))
     return {
         "offset": found,
         "decision_time": decision,
-        "noise_estimate": level * np.sqrt(bandwidth),
-        "pair_current": (abs(stage_p) + abs(stage_n)) / 2,
+        "noise_estimate": output_rms / gain,
+        "pair_current": abs(pair_current),
     }
 
 

@@ -13,7 +13,7 @@ runs beside them in the benches.
 | cromag_load | vdd vss vcn outp outn vcmfb |
 | cromag_cmfb | vdd vss outp outn vcm vbsf vbea vcmfb |
 | cromag_caldac | vdd vss vbdac code6 code5 code4 code3 code2 code1 code0 iout |
-| cromag_comp | vdd vss clk inp inn cmp |
+| cromag_comp | vdd vss clk inp inn cmp vbn |
 | cromag_channel | the top's ports, then vcmfb_drive vcmfb_load sense1 sense2 outp_core outn_core |
 | cromag (top) | vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp code_p6..code_p0 code_n6..code_n0 |
 | magfet (bench model) | d1 d2 gate src fin vss, parameter offset (geometric Id1 - Id2, default 0) |
@@ -33,7 +33,7 @@ by width or by parallel units.
 
 | net | made by | reference device in cromag_bias | current |
 |---|---|---|---|
-| vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn | 2.5 uA (ibias) |
+| vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn; also the gate of the comparator's preamplifier tail (two units, no cascode) | 2.5 uA (ibias) |
 | vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks: eight cascode units in series, diode-connected, on a mirror unit held in triode by 0.8 of a unit current; 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | 0.5 uA at tt |
 | vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode: a degenerated PMOS unit in diode connection, less the drop across 192k of rppd | 0.625 uA |
 | vbcg | cromag_bias | booster load bias: two diode-connected sg13_lv_pmos w=1u l=4u in parallel, sources at vdd | 0.625 uA, so 0.3125 uA a booster |
@@ -71,3 +71,37 @@ The sensor model has two sg13_lv_nmos halves of w=16u l=4u. At 10 uA each
 they run at a gate-source voltage near 0.28 V at tt (gm/Id near 14, from a
 scratch DC sweep of one half, schematic), so the
 sensor replica in cromag_bias uses the same length and current density.
+
+## Comparator
+
+cromag_comp is a continuous-time preamplifier in front of a StrongARM latch,
+which is followed by a NAND SR latch. The latch decides on the rising edge of
+clk and precharges while clk is low; the preamplifier runs all the time, so
+the search sees the offset and noise of the preamplifier, with the latch's
+own 4.2 mV divided by the preamplifier's gain.
+
+The preamplifier is an NMOS pair (w=16u l=4u each, 64 um2, 0.49 mV of Vt
+sigma a device) with 480k rppd loads and a tail of two core mirror units
+(w=7u l=7u) on vbn. It runs in weak inversion at about 0.7 uA a side, so its
+gain is about I R/(n kT/q) and moves with temperature and the resistor corner.
+The tail has no cascode, so the pair keeps its room down to an input common
+mode of 0.65 V at 1.08 V. Its outputs (prep, pren) sit about 0.3 V below vdd
+and drive the latch pair. Each carries 25 fF of MIM, and the kick
+neutralisation of the first cut (two 10 fF MIMs driven by a slow inverter on
+clk) now works on these nodes, because the latch's kick reaches the channel
+outputs only through the pair's gate-drain overlap.
+
+| figure (comp bench, nominal die) | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| gain at 1 kHz, smallest over 0.65 to 0.85 V in | 7.28 | 8.63 | 6.04 | 5 or more |
+| settling to 0.1 mV at the input after a 50 mV step | 0.38 us | 0.40 us | 0.37 us | 1 us or less |
+| supply current, latch idle | 1.44 uA | 1.38 uA | 1.53 uA | 2 uA or less |
+| noise, 1 kHz to 1 GHz at the output over the gain | 0.097 mV | 0.079 mV | 0.124 mV | 0.3 mV rms or less |
+| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.48 mV | 0.57 mV | 0.73 mV | 1 mV or less |
+
+The comp bench finds the input-referred offset by a successive approximation
+of the differential input, eight decisions from 2.56 mV down to 0.02 mV.
+`make comp-offset` runs it over 100 mismatch samples at each of the three
+corners and writes the mean and sigma to build/comp/offset.txt; the budget is
+1.2 mV sigma for the preamplifier and latch together.
+
