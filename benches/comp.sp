@@ -10,12 +10,14 @@ vdd_comp supply_comp 0 {vdd}
 vdd_pre supply_pre 0 {vdd}
 vdd vdd 0 {vdd}
 .include benches/clock.inc
-xcomp supply_comp 0 clk inp inn cmp vbn cromag_comp
-xpre supply_pre 0 0 pre_inp pre_inn 0 vbn cromag_comp
+xcomp supply_comp 0 clk inp inn cmp vbn vbea cromag_comp
+xpre supply_pre 0 0 pre_inp pre_inn 0 vbn vbea cromag_comp
 
-* vbn from one core mirror unit at its share of ibias
+* vbn from one core mirror unit at its share of ibias, vbea as cromag_bias makes it
 iref vdd vbn {0.625u*bias_scale}
 xref vbn vbn 0 0 sg13_lv_nmos w=7u l=7u ng=1 m=1
+ibea vbea 0 {0.625u*bias_scale}
+xbea vbea vbea vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
 
 * channel outputs: 200 kOhm and 1 pF from input_cm, noiseless so that the
 * .noise run sees the preamplifier alone

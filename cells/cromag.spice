@@ -28,7 +28,7 @@ xdacp vdd vss vbdac code_p6 code_p5 code_p4 code_p3 code_p2 code_p1 code_p0 outp
 xdacn vdd vss vbdac code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0 outn cromag_caldac
 
 * decision
-xcomp vdd vss clk outp outn cmp vbn cromag_comp
+xcomp vdd vss clk outp outn cmp vbn vbea cromag_comp
 .ends cromag_channel
 
 .subckt cromag vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp

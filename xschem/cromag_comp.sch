@@ -11,6 +11,7 @@ C {ipin.sym} -600 -540 0 0 {name=p4 lab=inp}
 C {ipin.sym} -600 -520 0 0 {name=p5 lab=inn}
 C {opin.sym} -600 -500 0 0 {name=p6 lab=cmp}
 C {ipin.sym} -600 -480 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -600 -460 0 0 {name=p8 lab=vbea}
 T {clock buffer} -200 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=clk_b}
@@ -293,11 +294,11 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l172 lab=vbn}
 C {lab_pin.sym} 1220 2430 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1220 2400 0 1 {name=l174 lab=vss}
 T {second unit, about 1.4 uA in all} 1180 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RPREP w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RPREP w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=37 m=1}
 C {lab_pin.sym} 1600 2370 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 1600 2430 0 1 {name=l176 lab=prep}
-T {about 480k in 30 segments, gain 6 to 9 over the corners with the latch at 0.7 V or more} 1580 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RPREN w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=29 m=1}
+T {about 600k in 38 segments, gain 6 to 11 over the corners} 1580 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RPREN w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=37 m=1}
 C {lab_pin.sym} 2000 2370 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 2000 2430 0 1 {name=l178 lab=pren}
 T {matches RPREP} 1980 2450 0 0 0.15 0.15 {}
@@ -309,3 +310,15 @@ C {sg13g2_pr/cap_cmim.sym} 2800 2400 0 0 {name=CPREN model=cap_cmim w=4.1e-6 l=4
 C {lab_pin.sym} 2800 2370 0 1 {name=l181 lab=pren}
 C {lab_pin.sym} 2800 2430 0 1 {name=l182 lab=vss}
 T {matches CPREP} 2780 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2400 0 0 {name=MBLEEDP l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2370 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 3180 2400 0 0 {name=l184 lab=vbea}
+C {lab_pin.sym} 3220 2430 0 1 {name=l185 lab=prep}
+C {lab_pin.sym} 3220 2400 0 1 {name=l186 lab=vdd}
+T {half a vbea unit, about 0.3 uA: the load carries the rest, so the drop stays near 0.25 V and the pair keeps its drain above its source at 0.85 V in, fast and hot at 1.08 V} 3180 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2400 0 0 {name=MBLEEDN l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2370 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 3580 2400 0 0 {name=l188 lab=vbea}
+C {lab_pin.sym} 3620 2430 0 1 {name=l189 lab=pren}
+C {lab_pin.sym} 3620 2400 0 1 {name=l190 lab=vdd}
+T {matches MBLEEDP; 8 um2 keeps its mismatch near 0.15 mV at the input} 3580 2450 0 0 0.15 0.15 {}

@@ -9,6 +9,10 @@ vvbsf vbsf 0 {vbsf}
 vvbea vbea 0 {vbea}
 vvbdac vbdac 0 {vbdac}
 
+* the comparator's preamplifier tail from one core mirror unit
+iref vdd vbn 0.625u
+xref vbn vbn 0 0 sg13_lv_nmos w=7u l=7u ng=1 m=1
+
 * common-mode reference through its source resistance, as in the channel
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 10k
@@ -18,7 +22,7 @@ xcmfb vdd 0 outp outn vcm vbsf vbea vcmfb cromag_cmfb
 * the DACs on the outputs, as cells/cromag.spice places them
 xdacp vdd 0 vbdac 0 0 0 0 0 0 0 outp cromag_caldac
 xdacn vdd 0 vbdac 0 0 0 0 0 0 0 outn cromag_caldac
-xcomp vdd 0 clk outp outn cmp cromag_comp
+xcomp vdd 0 clk outp outn cmp vbn vbea cromag_comp
 xcoutp outp 0 cap_cmim w=25.8u l=25.8u m=1
 xcoutn outn 0 cap_cmim w=25.8u l=25.8u m=1
 
