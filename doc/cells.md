@@ -13,7 +13,7 @@ runs beside them in the benches.
 | cromag_load | vdd vss vcn outp outn vcmfb |
 | cromag_cmfb | vdd vss outp outn vcm vbsf vbea vcmfb |
 | cromag_caldac | vdd vss vbdac code6 code5 code4 code3 code2 code1 code0 iout |
-| cromag_comp | vdd vss clk inp inn cmp vbn |
+| cromag_comp | vdd vss clk inp inn cmp vbn vbea |
 | cromag_channel | the top's ports, then vcmfb_drive vcmfb_load sense1 sense2 outp_core outn_core |
 | cromag (top) | vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp code_p6..code_p0 code_n6..code_n0 |
 | magfet (bench model) | d1 d2 gate src fin vss, parameter offset (geometric Id1 - Id2, default 0) |
@@ -39,7 +39,7 @@ by width or by parallel units.
 | vbcg | cromag_bias | booster load bias: two diode-connected sg13_lv_pmos w=1u l=4u in parallel, sources at vdd | 0.625 uA, so 0.3125 uA a booster |
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
-| vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
+| vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd; also the gate of the comparator's preamplifier bleed sources (w=1u l=8u) | 0.625 uA |
 | vbdac | cromag_bias | 78 diode-connected sg13_lv_pmos w=0.5u l=4u in parallel, sources at vdd | 0.625 uA, so 8.01 nA a unit |
 
 The input stack runs from vdd through 117k of rppd (11 segments of 20u by
@@ -76,32 +76,41 @@ sensor replica in cromag_bias uses the same length and current density.
 
 cromag_comp is a continuous-time preamplifier in front of a StrongARM latch,
 which is followed by a NAND SR latch. The latch decides on the rising edge of
-clk and precharges while clk is low; the preamplifier runs all the time, so
-the search sees the offset and noise of the preamplifier, with the latch's
-own 4.2 mV divided by the preamplifier's gain.
+clk and precharges while clk is low. The preamplifier runs all the time, so
+the search sees its offset and noise, with the latch's own 4.2 mV divided by
+its gain.
 
 The preamplifier is an NMOS pair (w=16u l=4u each, 64 um2, 0.49 mV of Vt
-sigma a device) with 480k rppd loads and a tail of two core mirror units
-(w=7u l=7u) on vbn. It runs in weak inversion at about 0.7 uA a side, so its
-gain is about I R/(n kT/q) and moves with temperature and the resistor corner.
-The tail has no cascode, so the pair keeps its room down to an input common
-mode of 0.65 V at 1.08 V. Its outputs (prep, pren) sit about 0.3 V below vdd
-and drive the latch pair. Each carries 25 fF of MIM, and the kick
-neutralisation of the first cut (two 10 fF MIMs driven by a slow inverter on
-clk) now works on these nodes, because the latch's kick reaches the channel
-outputs only through the pair's gate-drain overlap.
+sigma a device) with 600k rppd loads and a tail of two core mirror units
+(w=7u l=7u) on vbn, about 1.4 uA in all. The pair runs in weak inversion, so
+its gain is close to the load's drop over n kT/q and falls as the chip gets
+hot. A PMOS of half a vbea unit (w=1u l=8u) on each output supplies about
+0.3 uA of each side's 0.7 uA, which keeps the drop across the load near
+0.25 V while the load sets the gain. Without it, the drop needed for a gain
+of 5 left the pair's drain below its source plus its saturation voltage at
+0.85 V in, fast and hot at 1.08 V (design-failure note on the preamplifier's
+headroom). The tail has no cascode, so the pair also keeps its room at
+0.65 V in.
+
+The outputs (prep, pren) drive the latch pair and carry 25 fF of MIM each.
+The kick neutralisation of the first cut (two 10 fF MIMs driven by a slow
+inverter on clk) now works on these nodes, because the latch's kick reaches
+the channel outputs only through the preamplifier pair's gate-drain overlap.
+The pair's gates add about 0.3 pF to each channel output, which the ac and
+model benches include.
 
 | figure (comp bench, nominal die) | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| gain at 1 kHz, smallest over 0.65 to 0.85 V in | 7.28 | 8.63 | 6.04 | 5 or more |
-| settling to 0.1 mV at the input after a 50 mV step | 0.38 us | 0.40 us | 0.37 us | 1 us or less |
-| supply current, latch idle | 1.44 uA | 1.38 uA | 1.53 uA | 2 uA or less |
-| noise, 1 kHz to 1 GHz at the output over the gain | 0.097 mV | 0.079 mV | 0.124 mV | 0.3 mV rms or less |
-| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.48 mV | 0.57 mV | 0.73 mV | 1 mV or less |
+| gain at 1 kHz, smallest over 0.65 to 0.85 V in | 8.69 | 10.30 | 7.05 | 5 or more |
+| the same at 1.08 V | 8.41 | 10.30 | 6.18 | 5 or more |
+| settling to 0.1 mV at the input after a 50 mV step | 0.46 us | 0.29 us | 0.41 us | 1 us or less |
+| supply current, latch idle | 1.44 uA | 1.38 uA | 1.54 uA | 2 uA or less |
+| noise, 1 kHz to 1 GHz at the output over the gain | 0.091 mV | 0.074 mV | 0.115 mV | 0.3 mV rms or less |
+| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.31 mV | 0.35 mV | 0.69 mV | 1 mV or less |
 
 The comp bench finds the input-referred offset by a successive approximation
-of the differential input, eight decisions from 2.56 mV down to 0.02 mV.
-`make comp-offset` runs it over 100 mismatch samples at each of the three
-corners and writes the mean and sigma to build/comp/offset.txt; the budget is
-1.2 mV sigma for the preamplifier and latch together.
-
+of the differential input, eight decisions from 2.56 mV down to 0.02 mV, so
+each offset is within 0.02 mV. `make comp-offset` runs it over 100 mismatch
+samples at each of the three corners and writes the mean and sigma to
+build/comp/offset.txt. The budget is 1.2 mV sigma for the preamplifier and
+latch together.
