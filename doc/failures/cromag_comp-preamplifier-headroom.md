@@ -15,11 +15,13 @@ We added a PMOS on each output, half a vbea unit (w=1u l=8u, about 0.3 uA),
 which supplies part of the pair's current, so the load carries only the rest
 and can be larger for the same drop. With 600k loads the gain at 1.08 V is
 8.4 to 8.5 at tt, 10.3 to 10.5 at ss_cold and 6.2 to 6.7 at ff_hot over
-0.65 to 0.85 V in, and 7.1 to 10.4 at the corners' own supplies. The bleed
-devices' mismatch adds about 0.15 mV at the input. Their current does not
-track the pair's tail exactly (one comes from vbea, the other from vbn), but
-at every corner they supply less than half of it, so the load current stays
-positive. The comparator gained a port (vbea) for them.
+0.65 to 0.85 V in, and 7.05 to 10.5 at the corners' own supplies. By hand, the
+bleed devices' mismatch adds about 0.15 mV at the input. Their current does
+not track the pair's tail exactly (one comes from vbea, the other from vbn),
+but they supply 0.31 uA of 0.69 to 0.75 uA a side at tt, ss_cold and ff_hot,
+at 1.08 V and at 1.32 V, so the load current stays positive. The comparator
+gained a port (vbea) for them.
 
 Figures: the comp bench at tt, ss_cold and ff_hot with --at vdd=1.08 and
---at input_cm=0.65,0.75,0.85, nominal die.
+--at input_cm=0.65,0.75,0.85, nominal die; the bleed currents from a scratch copy
+of its deck with meters in series with the bleed devices.
