@@ -181,7 +181,8 @@ build/model/drift_tt.json: all FORCE
 
 # The comparator's offset over 100 mismatch samples at each corner, outside CI
 # (make comp-offset), into build/comp/offset.txt. Every corner runs even when
-# one misses a row, and the target then fails after the summary is written.
+# one misses a row or a sample fails, and the target then fails after the
+# summary of the samples that gave figures is written.
 COMP_CORNERS := tt ss_cold ff_hot
 COMP_SAMPLES := 100
 
@@ -195,8 +196,8 @@ build/comp/offset.txt: all FORCE
 	    > build/comp/$$corner.log 2>&1 || status=1; \
 	done; \
 	python3 benches/compstats.py --samples $(COMP_SAMPLES) \
-	  $(foreach corner,$(COMP_CORNERS),$(corner)=build/comp/runs/$(corner)/spec/comp) > $@.tmp || exit 1; \
-	mv $@.tmp $@; cat $@; exit $$status
+	  $(foreach corner,$(COMP_CORNERS),$(corner)=build/comp/runs/$(corner)/spec/comp) > $@ || status=1; \
+	cat $@; exit $$status
 
 FORCE:
 

@@ -9,17 +9,16 @@
 vdd_comp supply_comp 0 {vdd}
 vdd_pre supply_pre 0 {vdd}
 vdd vdd 0 {vdd}
-* 100 kHz clock as benches/clock.inc makes it (edges of five 4 ns segments),
-* with five more 4 ns breakpoints after each edge. Without them one ff_hot
-* mismatch sample in 100 stopped with a time step too small on clk 5 ns after
-* a rising edge, while the latch regenerated.
-vclk clk_source 0 pwl(0 0 20n 0 5u 0
+* 100 kHz clock with the edges of benches/clock.inc (five 4 ns segments), five
+* more 4 ns breakpoints after each edge, and no source resistance. Through
+* clock.inc's 1k, one mismatch sample in 100 stopped with a time step too
+* small on clk during or just after an edge.
+vclk clk 0 pwl(0 0 20n 0 5u 0
 + 5.004u {0.2*clock_high} 5.008u {0.4*clock_high} 5.012u {0.6*clock_high} 5.016u {0.8*clock_high}
 + 5.020u {clock_high} 5.024u {clock_high} 5.028u {clock_high} 5.032u {clock_high} 5.036u {clock_high}
 + 5.040u {clock_high} 10u {clock_high}
 + 10.004u {0.8*clock_high} 10.008u {0.6*clock_high} 10.012u {0.4*clock_high} 10.016u {0.2*clock_high}
 + 10.020u 0 10.024u 0 10.028u 0 10.032u 0 10.036u 0 10.040u 0) r=20n
-rclk clk_source clk 1k
 
 xcomp supply_comp 0 clk inp inn cmp vbn vbea cromag_comp
 xpre supply_pre 0 0 pre_inp pre_inn 0 vbn vbea cromag_comp

@@ -36,18 +36,27 @@ def corner_samples(folder, corner, samples):
         if match and match.group("corner") == corner:
             found[int(match.group("sample"))] = child
     expected = set(range(1, samples + 1))
-    if set(found) != expected:
-        missing = sorted(expected - set(found))
-        extra = sorted(set(found) - expected)
-        raise ValueError(f"{folder}: {corner} samples missing {missing[:10]} extra {extra[:10]}")
-    return [read_figures(found[sample] / "post.log") for sample in sorted(found)]
+    extra = sorted(set(found) - expected)
+    if extra:
+        raise ValueError(f"{folder}: {corner} has samples beyond {samples}: {extra[:10]}")
+    rows, failed = [], []
+    for sample in sorted(expected):
+        log = found.get(sample, Path(folder) / f"{corner}_sample_{sample}") / "post.log"
+        if log.is_file():
+            rows.append(read_figures(log))
+        else:
+            failed.append(sample)
+    return rows, failed
 
 
-def summary(corner, rows):
+def summary(corner, rows, failed):
+    if len(rows) < 2:
+        raise ValueError(f"{corner}: {len(rows)} samples gave figures")
     offset = np.array([row["offset_mv"] for row in rows])
     return {
         "corner": corner,
         "samples": len(rows),
+        "failed": ",".join(str(sample) for sample in failed) or "none",
         "mean_mv": float(np.mean(offset)),
         "sigma_mv": float(np.std(offset, ddof=1)),
         "worst_abs_mv": float(np.max(np.abs(offset))),
@@ -63,6 +72,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     lines = []
+    complete = True
     try:
         if args.samples < 2:
             raise ValueError("a sigma needs two samples or more")
@@ -70,13 +80,19 @@ def main(argv=None):
             corner, separator, folder = run.partition("=")
             if not separator or not corner:
                 raise ValueError(f"{run!r} is not CORNER=FOLDER")
-            result = summary(corner, corner_samples(folder, corner, args.samples))
+            rows, failed = corner_samples(folder, corner, args.samples)
+            complete = complete and not failed
+            result = summary(corner, rows, failed)
             lines.append(" ".join(f"{key}={value:.4f}" if isinstance(value, float) else f"{key}={value}"
                                   for key, value in result.items()))
     except (OSError, ValueError) as error:
         print(f"compstats: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    # A run without figures is a failed run: the summary of the rest is printed, and the record fails.
+    if not complete:
+        print("compstats: some samples gave no figures (failed=...)", file=sys.stderr)
+        return 1
     return 0
 
 

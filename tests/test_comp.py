@@ -167,15 +167,21 @@ def test_statistics_known_answer(tmp_path, capsys):
     write_samples(tmp_path, "tt", [1.0, -1.0, 2.0, -2.0, 0.5])
     assert compstats.main([f"tt={tmp_path}", "--samples", "5"]) == 0
     line = dict(item.split("=") for item in capsys.readouterr().out.split())
+    assert line["failed"] == "none"
     assert float(line["mean_mv"]) == pytest.approx(0.1)
     assert float(line["sigma_mv"]) == pytest.approx(np.std([1.0, -1.0, 2.0, -2.0, 0.5], ddof=1), rel=1e-3)
     assert float(line["worst_abs_mv"]) == pytest.approx(2.0)
     assert float(line["kick_max_mv"]) == pytest.approx(0.55)
 
 
-def test_statistics_missing_sample_fails(tmp_path):
-    write_samples(tmp_path, "tt", [1.0, -1.0, 2.0])
+def test_statistics_missing_sample_fails(tmp_path, capsys):
+    write_samples(tmp_path, "tt", [1.0, -1.0, 2.0, 0.5])
+    (tmp_path / "tt_sample_2" / "post.log").unlink()
     assert compstats.main([f"tt={tmp_path}", "--samples", "4"]) == 1
+    line = dict(item.split("=") for item in capsys.readouterr().out.split())
+    assert line["failed"] == "2"
+    assert line["samples"] == "3"
+    assert float(line["mean_mv"]) == pytest.approx(3.5 / 3, abs=1e-3)
 
 
 def test_statistics_garbled_log_fails(tmp_path):
