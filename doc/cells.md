@@ -106,7 +106,7 @@ model benches include.
 | settling to 0.1 mV at the input after a 50 mV step | 0.46 us | 0.29 us | 0.41 us | 1 us or less |
 | supply current, latch idle | 1.44 uA | 1.38 uA | 1.54 uA | 2 uA or less |
 | noise, 1 kHz to 1 GHz at the output over the gain | 0.091 mV | 0.074 mV | 0.115 mV | 0.3 mV rms or less |
-| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.33 mV | 0.42 mV | 0.69 mV | 1 mV or less |
+| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.33 mV | 0.41 mV | 0.69 mV | 1 mV or less |
 
 The comp bench finds the input-referred offset by a successive approximation
 of the differential input, eight decisions from 2.56 mV down to 0.02 mV, so
