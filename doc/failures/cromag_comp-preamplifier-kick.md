@@ -18,6 +18,8 @@ preamplifier output. The comp bench now reads 0.48, 0.57 and 0.73 mV at tt,
 ss_cold and ff_hot. The pair's lower W/L costs 6% of gain (7.35 against 7.86
 at tt), and the caps slow the settling after a 50 mV step from 0.22 to 0.38 us.
 A 100 fF cap without the neutralisation gave 0.78 to 1.13 mV and 0.6 us.
+With the bleed sources and 600k loads that came later (note on the
+preamplifier's headroom) the kick is 0.33, 0.41 and 0.69 mV.
 
 The bench met a trap of its own on the way. Its operating point can leave the
 NAND SR latch of the idle instance in the middle, and the crowbar current
