@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIG := signoff/cromag.toml
 comma := ,
 
-.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift dac-dnl clean
+.PHONY: all deps netlist rtl layout sim signoff test flow crossings plots coverage sweep model-drift dac-dnl comp-offset clean
 
 all: deps netlist rtl layout
 
@@ -204,6 +204,26 @@ build/dac_dnl/%.txt: all FORCE
 	echo "corner = $*" > $@.tmp
 	python3 benches/dacmeas.py --spread build/dac_dnl/$*/spec/dac/$*_sample_*/dac.txt >> $@.tmp
 	mv $@.tmp $@
+
+# The comparator's offset over 100 mismatch samples at each corner, outside CI
+# (make comp-offset), into build/comp/offset.txt. Every corner runs even when
+# one misses a row or a sample fails, and the target then fails after the
+# summary of the samples that gave figures is written.
+COMP_CORNERS := tt ss_cold ff_hot
+COMP_SAMPLES := 100
+
+comp-offset: build/comp/offset.txt
+build/comp/offset.txt: all FORCE
+	@mkdir -p $(@D)
+	rm -f $@
+	status=0; \
+	for corner in $(COMP_CORNERS); do \
+	  signoff sim -j 2 --out build/comp/runs/$$corner $(CONFIG) comp --corner $$corner --samples $(COMP_SAMPLES) \
+	    > build/comp/$$corner.log 2>&1 || status=1; \
+	done; \
+	python3 benches/compstats.py --samples $(COMP_SAMPLES) \
+	  $(foreach corner,$(COMP_CORNERS),$(corner)=build/comp/runs/$(corner)/spec/comp) > $@ || status=1; \
+	cat $@; exit $$status
 
 FORCE:
 

@@ -13,7 +13,7 @@ runs beside them in the benches.
 | cromag_load | vdd vss vcn outp outn vcmfb |
 | cromag_cmfb | vdd vss outp outn vcm vbsf vbea vcmfb |
 | cromag_caldac | vdd vss vbdac code6 code5 code4 code3 code2 code1 code0 iout |
-| cromag_comp | vdd vss clk inp inn cmp |
+| cromag_comp | vdd vss clk inp inn cmp vbn vbea |
 | cromag_channel | the top's ports, then vcmfb_drive vcmfb_load sense1 sense2 outp_core outn_core |
 | cromag (top) | vdd vss ibias vcm vgsen tail d1 d2 outp outn clk cmp code_p6..code_p0 code_n6..code_n0 |
 | magfet (bench model) | d1 d2 gate src fin vss, parameter offset (geometric Id1 - Id2, default 0) |
@@ -34,13 +34,13 @@ by width or by parallel units.
 
 | net | made by | reference device in cromag_bias | current |
 |---|---|---|---|
-| vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn | 2.5 uA (ibias) |
+| vbn | cromag_core | 4 NMOS reference units, diode-connected, cascoded by vcn; also the gate of the comparator's preamplifier tail (two units, no cascode) | 2.5 uA (ibias) |
 | vcn | cromag_bias | NMOS cascode gate for the core's and the load's sinks: eight cascode units in series, diode-connected, on a mirror unit held in triode by 0.8 of a unit current; 0.50 V or more at ss_cold and 0.65 V or less at ff_hot | 0.5 uA at tt |
 | vcp | cromag_bias | PMOS cascode gate for Ibp, Ibn and the PMOS diode: a degenerated PMOS unit in diode connection, less the drop across 192k of rppd | 0.625 uA |
 | vbcg | cromag_bias | booster load bias: two diode-connected sg13_lv_pmos w=1u l=4u in parallel, sources at vdd | 0.625 uA, so 0.3125 uA a booster |
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
-| vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd | 0.625 uA |
+| vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd; also the gate of the comparator's preamplifier bleed sources (w=1u l=8u) | 0.625 uA |
 | vbdac | cromag_bias | 31 DAC units (sg13_lv_nmos w=1u l=64u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 8.06 nA a unit |
 
 The input stack runs from vdd through 117k of rppd (11 segments of 20u by
@@ -137,3 +137,46 @@ turn down to about 0.2 uA. At 1.32 V and bias_scale 0.8 with zero codes the
 same sink must still carry about 2.4 uA. The cm bench puts the output common
 mode 24.9 mV low in the first case (against the 30 mV row) and 3.9 mV high in
 the second.
+
+## Comparator
+
+cromag_comp is a continuous-time preamplifier in front of a StrongARM latch,
+which is followed by a NAND SR latch. The latch decides on the rising edge of
+clk and precharges while clk is low. The preamplifier runs all the time, so
+the search sees its offset and noise, with the latch's own 4.2 mV divided by
+its gain.
+
+The preamplifier is an NMOS pair (w=16u l=4u each, 64 um2, 0.49 mV of Vt
+sigma a device) with 600k rppd loads and a tail of two core mirror units
+(w=7u l=7u) on vbn, about 1.4 uA in all. The pair runs in weak inversion, so
+its gain is close to the load's drop over n kT/q and falls as the chip gets
+hot. A PMOS of half a vbea unit (w=1u l=8u) on each output supplies about
+0.3 uA of each side's 0.7 uA, which keeps the drop across the load near
+0.25 V while the load sets the gain. Without it, the drop needed for a gain
+of 5 left the pair's drain below its source plus its saturation voltage at
+0.85 V in, fast and hot at 1.08 V (design-failure note on the preamplifier's
+headroom). The tail has no cascode, so the pair also keeps its room at
+0.65 V in.
+
+The outputs (prep, pren) drive the latch pair and carry 25 fF of MIM each.
+The kick neutralisation of the first cut (two 10 fF MIMs driven by a slow
+inverter on clk) now works on these nodes, because the latch's kick reaches
+the channel outputs only through the preamplifier pair's gate-drain overlap.
+The pair's gates add about 0.3 pF to each channel output, which the ac and
+model benches include.
+
+| figure (comp bench, nominal die) | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| gain at 1 kHz, smallest over 0.65 to 0.85 V in | 8.69 | 10.30 | 7.05 | 5 or more |
+| the same at 1.08 V | 8.41 | 10.30 | 6.18 | 5 or more |
+| settling to 0.1 mV at the input after a 50 mV step | 0.46 us | 0.29 us | 0.41 us | 1 us or less |
+| supply current, latch idle | 1.44 uA | 1.38 uA | 1.54 uA | 2 uA or less |
+| noise, 1 kHz to 1 GHz at the output over the gain | 0.091 mV | 0.074 mV | 0.115 mV | 0.3 mV rms or less |
+| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.33 mV | 0.41 mV | 0.69 mV | 1 mV or less |
+
+The comp bench finds the input-referred offset by a successive approximation
+of the differential input, eight decisions from 2.56 mV down to 0.02 mV, so
+each offset is within 0.02 mV. `make comp-offset` runs it over 100 mismatch
+samples at each of the three corners and writes the mean and sigma to
+build/comp/offset.txt. The budget is 1.2 mV sigma for the preamplifier and
+latch together.
