@@ -9,16 +9,18 @@
 vdd_comp supply_comp 0 {vdd}
 vdd_pre supply_pre 0 {vdd}
 vdd vdd 0 {vdd}
-* 100 kHz clock with the edges of benches/clock.inc (five 4 ns segments), five
-* more 4 ns breakpoints after each edge, and no source resistance. Through
-* clock.inc's 1k, one mismatch sample in 100 stopped with a time step too
-* small on clk during or just after an edge.
+* 100 kHz clock with the timing of benches/clock.inc, each 20 ns edge in ten
+* 2 ns segments and five 4 ns breakpoints after it, driven with no source
+* resistance. With clock.inc's 4 ns segments and 1k, about one mismatch
+* sample in 100 stopped with a time step too small on clk or clk_b while
+* the clock buffer switched.
 vclk clk 0 pwl(0 0 20n 0 5u 0
-+ 5.004u {0.2*clock_high} 5.008u {0.4*clock_high} 5.012u {0.6*clock_high} 5.016u {0.8*clock_high}
-+ 5.020u {clock_high} 5.024u {clock_high} 5.028u {clock_high} 5.032u {clock_high} 5.036u {clock_high}
-+ 5.040u {clock_high} 10u {clock_high}
-+ 10.004u {0.8*clock_high} 10.008u {0.6*clock_high} 10.012u {0.4*clock_high} 10.016u {0.2*clock_high}
-+ 10.020u 0 10.024u 0 10.028u 0 10.032u 0 10.036u 0 10.040u 0) r=20n
++ 5.002u {0.1*clock_high} 5.004u {0.2*clock_high} 5.006u {0.3*clock_high} 5.008u {0.4*clock_high} 5.010u {0.5*clock_high}
++ 5.012u {0.6*clock_high} 5.014u {0.7*clock_high} 5.016u {0.8*clock_high} 5.018u {0.9*clock_high} 5.020u {1.0*clock_high}
++ 5.024u {clock_high} 5.028u {clock_high} 5.032u {clock_high} 5.036u {clock_high} 5.040u {clock_high} 10u {clock_high}
++ 10.002u {0.9*clock_high} 10.004u {0.8*clock_high} 10.006u {0.7*clock_high} 10.008u {0.6*clock_high} 10.010u {0.5*clock_high}
++ 10.012u {0.4*clock_high} 10.014u {0.3*clock_high} 10.016u {0.2*clock_high} 10.018u {0.1*clock_high} 10.020u {0.0*clock_high}
++ 10.024u 0 10.028u 0 10.032u 0 10.036u 0 10.040u 0) r=20n
 
 xcomp supply_comp 0 clk inp inn cmp vbn vbea cromag_comp
 xpre supply_pre 0 0 pre_inp pre_inn 0 vbn vbea cromag_comp

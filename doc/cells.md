@@ -113,4 +113,14 @@ of the differential input, eight decisions from 2.56 mV down to 0.02 mV, so
 each offset is within 0.02 mV. `make comp-offset` runs it over 100 mismatch
 samples at each of the three corners and writes the mean and sigma to
 build/comp/offset.txt. The budget is 1.2 mV sigma for the preamplifier and
-latch together.
+latch together. The last record gave:
+
+| corner | samples | mean | sigma | largest | largest kick |
+|---|---|---|---|---|---|
+| tt | 99 (sample 91 stopped) | -0.077 mV | 0.784 mV | 2.10 mV | 0.36 mV |
+| ss_cold | 100 | -0.058 mV | 0.736 mV | 2.02 mV | 0.43 mV |
+| ff_hot | 100 | -0.076 mV | 0.872 mV | 2.18 mV | 0.72 mV |
+
+That record was taken with 4 ns clock edges, before the bench moved to 2 ns
+edges (design-failure note on the comp bench's clock edge). Sample 91 alone,
+rerun with the 2 ns edges, reads +1.06 mV.

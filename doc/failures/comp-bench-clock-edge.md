@@ -12,17 +12,21 @@ comparator alone.
 
 We first gave the bench its own clock with five more 4 ns breakpoints after
 each edge. Sample 67 then completed, but in the rerun of the record tt sample
-42 stopped in the same way 8 ns into the edge at 35 us, so more breakpoints
-only move the failure. The comp bench now drives clk directly from the PWL
-source, with no resistance, so clk is no longer a node that the solver has to
-converge, and keeps the extra breakpoints. Both samples then complete (offsets
--0.90 mV and +1.62 mV), each run takes about 11 s of CPU, and the nominal
-figures at the three corners stay within 0.02 mV of kick and 0.001 us of
-settling of the runs through the 1k.
+42 stopped in the same way 8 ns into the edge at 35 us. Driving clk straight
+from the PWL source, with no resistance, let sample 42 complete, and so did a
+20 fF capacitor on clk with the 1k kept. The record was run a third time with
+the direct drive and lost tt sample 91, which stopped 14 ns into the edge at
+65 us with the trouble now on clk_b, the first clock inverter's output. More
+breakpoints and a stiffer clock only move the failure along the clock buffer.
 
-A 20 fF capacitor on clk, with the 1k kept, also let tt sample 42 complete,
-with the same figures.
+The bench now builds each edge from ten 2 ns segments, as the note on offset
+runs first did, keeps the five breakpoints after it and the direct drive.
+Sample 91 then completes (+1.06 mV, also with the 1k and 20 fF), and the
+nominal figures at the three corners stay within 0.02 mV of kick and 0.001 us
+of settling. A run takes about 11 s of CPU. The record in the cells document
+comes from the third run (4 ns segments, direct drive), with sample 91
+missing at tt; it has not been rerun with the 2 ns edges.
 
-Figures: ff_hot sample 67 and tt sample 42 of `make comp-offset`, rerun from
-their own run folders with the clock changed, and the comp bench at the three
-corners, nominal die.
+Figures: ff_hot sample 67, tt sample 42 and tt sample 91 of `make
+comp-offset`, rerun from their own run folders with the clock changed, and
+the comp bench at the three corners, nominal die.
