@@ -96,8 +96,9 @@ The outputs (prep, pren) drive the latch pair and carry 25 fF of MIM each.
 The kick neutralisation of the first cut (two 10 fF MIMs driven by a slow
 inverter on clk) now works on these nodes, because the latch's kick reaches
 the channel outputs only through the preamplifier pair's gate-drain overlap.
-The pair's gates add about 0.3 pF to each channel output, which the ac and
-model benches include.
+The pair's gates add about 0.3 pF to each channel output, so the ac bench's
+bandwidth falls from 675, 557 and 842 kHz to 548, 455 and 673 kHz at tt,
+ss_cold and ff_hot (nominal die), still well above 200 kHz.
 
 | figure (comp bench, nominal die) | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
