@@ -384,10 +384,10 @@ def mismatch_deck(count, op):
         # unit of cromag_caldac, drain held where the DAC injects
         lines += [f"xdacunit{k} dac{k} vbdac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 m=1",
                   f"vdac{k} dac{k} dac_hold 0"]
-        # input pair of cromag_comp, each device a diode at half the tail current
+        # preamplifier pair of cromag_comp, each device a diode at half the tail current
         lines += [f"icpa{k} vdd cpa{k} {op['pair_current']!r}", f"icpb{k} vdd cpb{k} {op['pair_current']!r}",
-                  f"xcpa{k} cpa{k} cpa{k} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
-                  f"xcpb{k} cpb{k} cpb{k} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"]
+                  f"xcpa{k} cpa{k} cpa{k} 0 0 sg13_lv_nmos w=16u l=4u ng=1 m=1",
+                  f"xcpb{k} cpb{k} cpb{k} 0 0 sg13_lv_nmos w=16u l=4u ng=1 m=1"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     lines += [f"wrdata {name} " + " ".join(vectors) for _, name, vectors in mismatch_files(count)]
     lines += [".endc", ".end"]
