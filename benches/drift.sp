@@ -34,9 +34,9 @@ set wr_vecnames
 save v(vdd) v(done) v(flip_state)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
-* XSPICE sets trtol to 1 for the A devices of the logic; we restore the
-* default of 7, as the offset bench does.
-set xtrtol=7
+* XSPICE sets trtol to 1 for the A devices of the logic. We take 3, as the
+* offset bench does.
+set xtrtol=3
 tran 100n 116u 0 500n uic
 wrdata drift_search.txt v(vdd) v(done)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)

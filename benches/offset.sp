@@ -25,12 +25,11 @@ save v(vdd) v(outp) v(outn) v(done) v(flip_state) i(vunit_replica)
 + v(code_p6) v(code_p5) v(code_p4) v(code_p3) v(code_p2) v(code_p1) v(code_p0)
 + v(code_n6) v(code_n5) v(code_n4) v(code_n3) v(code_n2) v(code_n1) v(code_n0)
 + i(vsharen) i(vsharep)
-* XSPICE sets trtol to 1 for the A devices of the logic; we restore the
-* default of 7. Before the preamplifier, 7 changed the last code of tt
-* sample 2, where the latch decided within 1 nA of its flip. With it, nine
-* samples gave the same codes as with 3 and flips within 2 nA, in 18% less
-* CPU. Steps of 1 us read the flip steps 2% high.
-set xtrtol=7
+* XSPICE sets trtol to 1 for the A devices of the logic. A trtol of 3 cuts
+* the time points by a quarter with the same codes. The default of 7 stopped
+* ss_cold sample 3 with a time step too small on d1 during the supply ramp,
+* and 1 us steps read the flip steps 2% high.
+set xtrtol=3
 tran 100n 161u 0 500n uic
 
 * output offset at zero input and zero codes, between clock edges
