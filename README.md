@@ -20,8 +20,8 @@ load, and a common-mode loop holds the outputs at 0.75 V.
                                                       +- Ibn 9.375 uA -> d2
  sensor d1 -> regulated cascode -> outn -+  200k rppd from vdd, NMOS sinks
         d2 -> regulated cascode -> outp -+<- followers, averaging, 5T error amplifier <- vcm 0.75 V
-                                         +<- Icalp DAC (outp), Icaln DAC (outn), 8 nA steps
-                                         +-> StrongARM comparator -> cmp -> search logic -> codes
+                                         +-> preamplifier, StrongARM latch -> cmp -> search logic -> codes
+ Icalp DAC sinks from d1, Icaln DAC from d2, 8 nA steps, set by the codes
 ```
 
 Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). The input current Iin of every

@@ -23,8 +23,8 @@ the kit's stock OpenROAD flow.
                                                       +- Ibn 9.375 uA -> d2
  sensor d1 -> regulated cascode -> outn -+  200k rppd from vdd, NMOS sinks
         d2 -> regulated cascode -> outp -+<- followers, averaging, 5T error amplifier <- vcm 0.75 V
-                                         +<- Icalp DAC (outp), Icaln DAC (outn), 8 nA steps
-                                         +-> StrongARM comparator -> cmp -> search logic -> codes
+                                         +-> preamplifier, StrongARM latch -> cmp -> search logic -> codes
+ Icalp DAC sinks from d1, Icaln DAC from d2, 8 nA steps, set by the codes
 ```
 
 Vdiff = V(outp) - V(outn) = +Rt (Id1 - Id2). When Id1 rises, the buffer on d1
@@ -228,8 +228,10 @@ the loop's phase margin with 0.5 pF of wiring on each drain.
 Each output has a 200 kOhm rppd to vdd and a cascoded NMOS sink. Source
 followers on both outputs and on vcm, a 600 kOhm averaging network and a
 degenerated PMOS-input error amplifier with 2 pF of MIM drive the sinks' gates.
-The DACs source 8 nA units into the outputs, and a StrongARM latch with an SR
-latch reads the outputs once a clock period.
+Each DAC sinks 8 nA units from a drain, Icalp from d1 and Icaln from d2, so
+after a trim both buffers carry the share plus half the sensor offset. A
+continuous-time preamplifier (gain 7 to 10) feeds a StrongARM latch with an SR
+latch, which reads the outputs once a clock period.
 
 ## Noise contributors
 
