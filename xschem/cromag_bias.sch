@@ -258,7 +258,7 @@ C {lab_pin.sym} 4820 -930 0 1 {name=l205 lab=dacref}
 C {lab_pin.sym} 4780 -900 0 0 {name=l206 lab=dacfeed}
 C {lab_pin.sym} 4820 -870 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 4820 -900 0 1 {name=l208 lab=vdd}
-T {two of the five, 0.25 uA for 33 reference units} 4860 -880 0 0 0.2 0.2 {}
+T {two of the five, 0.25 uA for 32 reference units} 4860 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -600 0 0 {name=MDACFEEDC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -630 0 1 {name=l209 lab=dacfeed}
 C {lab_pin.sym} 4380 -600 0 0 {name=l210 lab=vcn}
@@ -271,18 +271,18 @@ C {lab_pin.sym} 4380 -300 0 0 {name=l214 lab=vbn}
 C {lab_pin.sym} 4420 -270 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 4420 -300 0 1 {name=l216 lab=vss}
 T {core mirror unit, 0.625 uA} 4460 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -600 0 0 {name=MDACREF[32:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -600 0 0 {name=MDACREF[31:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -630 0 1 {name=l217 lab=dacref}
 C {lab_pin.sym} 4780 -600 0 0 {name=l218 lab=vbdac_ref}
 C {lab_pin.sym} 4820 -570 0 1 {name=l219 lab=dacref_source}
 C {lab_pin.sym} 4820 -600 0 1 {name=l220 lab=vss}
-T {33 DAC units, so each runs at 7.6 nA. Their drain is held near d1 by the follower, because at 8 nA a plain diode sits a few kT/q above vss and its current is 20 to 50% below a unit at 0.5 V. The follower leaves dacref 0.17 V above d1 at ss_cold and 0.27 V below it at ff_hot, and a 16u unit follows its drain, so the DACs' step runs low at ss_cold and high at ff_hot. 33 units in place of 31 centre it} 4860 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MDACREFS l=0.5u w=8.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32 DAC units, so each runs at 7.8 nA. Their drain is held near d1 by the follower, because at 8 nA a plain diode sits a few kT/q above vss and its current is 20 to 50% below a unit at 0.5 V. The follower leaves dacref 0.18 V above d1 at ss_cold and 0.23 V below it at ff_hot, and a 32u unit follows its drain, so the DACs' step runs low at ss_cold and high at ff_hot. 32 units in place of 31 centre it} 4860 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MDACREFS l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -330 0 1 {name=l221 lab=dacref_source}
 C {lab_pin.sym} 4780 -300 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 4820 -270 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 4820 -300 0 1 {name=l224 lab=vss}
-T {switch of 33 units, always on} 4860 -280 0 0 0.2 0.2 {}
+T {switch of 32 units, always on} 4860 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -630 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 5180 -600 0 0 {name=l226 lab=dacref}

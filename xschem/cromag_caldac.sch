@@ -16,43 +16,43 @@ C {ipin.sym} -600 -440 0 0 {name=p9 lab=code1}
 C {ipin.sym} -600 -420 0 0 {name=p10 lab=code0}
 C {opin.sym} -600 -400 0 0 {name=p11 lab=iout}
 T {unit sinks} -200 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MU6[63:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MU6[63:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iout}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbdac}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=source6}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {2u x 16u, 32 um2 a unit. About a third of a unit's channel charge leaves through its drain when the bit switches, and that charge grows with L squared at 8 nA, so 16u long takes the kick on the drain from about 4.3 fC a unit at 64u to 0.5 fC. Twice the width keeps 32 um2 for the DNL, at the cost of 0.25 pF on the drain in place of 0.13 pF} -20 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MU5[31:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u x 32u, 64 um2 a unit. About a third of a unit's channel charge leaves through its drain when the bit switches, and at 8 nA that charge grows with L squared, so 32u takes the kick on the drain from 4.3 fC a unit at 64u to 1.3 fC. Units of 2u x 16u (0.5 fC) had 0.29 LSB of DNL sigma at the MSB step, so the unit keeps 64 um2 with twice the width, at the cost of 0.25 pF on the drain in place of 0.13 pF} -20 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MU5[31:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=iout}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vbdac}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=source5}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {32 units} 380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MU4[15:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MU4[15:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=iout}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbdac}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=source4}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {16 units} 780 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MU3[7:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MU3[7:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=iout}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbdac}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=source3}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
 T {8 units} 1180 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MU2[3:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MU2[3:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=iout}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbdac}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=source2}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
 T {4 units} 1580 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MU1[1:0] l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MU1[1:0] l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=iout}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbdac}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=source1}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
 T {2 units} 1980 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MU0 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MU0 l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=iout}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=vbdac}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=source0}
