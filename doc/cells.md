@@ -76,7 +76,7 @@ sensor replica in cromag_bias uses the same length and current density.
 ## Trim DACs
 
 Each cromag_caldac is a 7-bit binary-weighted NMOS current sink of 127
-separate units (sg13_lv_nmos w=1u l=64u), 8 nA each at bias_scale 1. cromag
+separate units (sg13_lv_nmos w=2u l=32u), 8 nA each at bias_scale 1. cromag
 puts the Icalp instance on d1 (code_p) and the Icaln instance on d2 (code_n).
 After a trim both buffers carry the share plus half the sensor offset, so
 neither side is starved.
@@ -98,32 +98,42 @@ search's bridge outputs need buffering.
 | 1 | 2 | 0.5 um |
 | 0 | 1 | 0.25 um |
 
-The reference in cromag_bias is 31 units of the same size with a switch of
-7.75 um that is always on. One core mirror unit (vbn) feeds a PMOS diode of
+The unit's length is a trade. When a bit switches, about a third of its units'
+channel charge goes through the drain within a few ns, and at a fixed current
+that charge grows with L squared. At l=64u the MSB trial of the search lifted
+d2 by 0.25 V and took its buffer 74 mV into triode. At l=32u a unit gives up
+about 1.3 fC in place of 4.3 fC. Shorter units kick even less, but their DNL
+spreads faster than their area shrinks, so the unit keeps 64 um2 with twice the
+width (design-failure note on drain transients). Slower switch edges do not
+help, because the units take their charge while the switch gate crosses only
+about 0.1 V.
+
+The reference in cromag_bias is 32 units of the same size with a switch of
+8 um that is always on. One core mirror unit (vbn) feeds a PMOS diode of
 five units, two more PMOS units give the reference 0.25 uA, and an NMOS
 follower from the reference's drain (dacref) to its gate (vbdac_ref) closes
-the loop. The follower holds dacref one Vgs above vbdac, near d1, because a
-unit's current rises about 3.5% for every 0.1 V on its drain and a plain diode
-at 8 nA would sit at only 0.1 to 0.2 V. The follower runs at 2.5 uA so that
-its pole, with both DACs' gates on it, stays above the loop's crossover, and
-4 pF of MIM on dacref is the dominant pole. vbdac_ref reaches the DAC gates
-through 20k of rppd (RDACFILTER). vbdac is settled 10 us after the supply
-ramp at tt.
+the loop. The follower holds dacref one Vgs above vbdac, because a plain diode
+at 8 nA would sit at only 0.1 to 0.2 V while the units' drains sit near 0.5 V.
+It does not track d1 exactly. dacref is about 0.18 V above d1 at ss_cold and
+0.23 V below it at ff_hot, and a 32u unit's current follows its drain, so the
+step runs low at ss_cold and high at ff_hot. 32 reference units in place of
+31 centre it between the two. The follower runs at 2.5 uA so that its pole,
+with both DACs' gates on it, stays above the loop's crossover, and 4 pF of MIM
+on dacref is the dominant pole. vbdac_ref reaches the DAC gates through 20k of
+rppd (RDACFILTER).
 
 | figure (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| unit step, dac bench, mean of 10 samples | 8.16 nA | 7.77 nA | 8.86 nA |
-| mean step from calrange, against 8 nA | +2.1% | -3.1% | +11.4% |
-| current at code 0, dac bench | 2.6 pA | 0 | 0.10 nA |
-| most negative DNL at a major transition, 10 samples | -0.25 LSB | -0.28 LSB | -0.22 LSB |
+| unit step, dac bench, mean of 10 samples | 8.01 nA | 7.45 nA | 8.96 nA |
+| mean step from calrange, against 8 nA | +0.1% | -7.1% | +12.4% |
+| current at code 0, dac bench, largest of 10 samples | 0.007 nA | 0.0002 nA | 0.18 nA |
+| most negative DNL at a major transition, 10 samples | -0.33 LSB | -0.39 LSB | -0.29 LSB |
+| DNL sigma from code 63 to 64, 10 samples | 0.22 LSB | 0.26 LSB | 0.18 LSB |
 
-Over 100 mismatch samples (make dac-dnl) the DNL sigma from code 63 to 64 is
-0.13, 0.15 and 0.11 LSB at tt, ss_cold and ff_hot, and no sample falls below
--0.32 LSB at any major transition.
-
-Each drain sees 0.13 pF from one DAC at tt, code 0 (0.12 pF of unit drains
-with the kit's unshared junctions, and 10 fF of wiring). A layout in which two
-units share each drain brings that to about 0.11 pF.
+Each drain sees 0.25 pF from one DAC at tt, code 0 (unit drains with the
+kit's unshared junctions, and 10 fF of wiring), twice the 0.13 pF of the
+1u x 64u units and over the 0.1 pF that the plan allows. The booster loop is
+judged with it (boostloop bench).
 
 ## Output sinks
 
