@@ -382,7 +382,7 @@ def mismatch_deck(count, op):
                   f"xunit{k} ud{k} vbp us{k} vdd sg13_lv_pmos w=6u l=6u ng=1 m=1",
                   f"vud{k} ud{k} unit_drain 0"]
         # unit of cromag_caldac with its switch on, drain held where the DAC injects
-        lines += [f"xdacunit{k} dac{k} vbdac 0 0 sg13_lv_nmos w=2u l=16u ng=1 m=1",
+        lines += [f"xdacunit{k} dac{k} vbdac 0 0 sg13_lv_nmos w=2u l=32u ng=1 m=1",
                   f"vdac{k} dac{k} dac_hold 0"]
         # preamplifier pair of cromag_comp, each device a diode at half the tail current
         lines += [f"icpa{k} vdd cpa{k} {op['pair_current']!r}", f"icpb{k} vdd cpb{k} {op['pair_current']!r}",
