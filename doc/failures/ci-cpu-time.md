@@ -170,3 +170,29 @@ margins and every opmargin figure read as in the CI run.
   disagreed with the sweeps of the input current, which leave 2.2 nA at code
   111 (0.9 uA over the 8.1 nA step). The bench now finds the null from two
   sweeps of the input current.
+
+## After the DACs moved to the drains
+
+- The cm bench runs at a relative tolerance of 1e-3 with steps up to 500 ns
+  in place of 1e-4 and 100 ns. At tt its four runs took 38 to 40 s each
+  against 67 to 72 s (`signoff sim -j 2` and `-j 4`, the same commit), and
+  vcm_error read within 0.01 mV of the old settings at tt, ss_cold and ff_hot
+  and every bias point, the trimmed case included. It runs 21 times in CI
+  (its rows and the CMFB fault).
+- `xtrtol` of 7 was tried again with the preamplifier in place. On the DACs of
+  1u x 64u, nine offset samples (three at each corner) gave the same codes as
+  with 3 and flips within 2 nA (ff_hot sample 3 read -5.0 nA against
+  -7.0 nA), in 18% less CPU (444 s against 542 s for the six at ss_cold and
+  ff_hot). On the DACs of 2u x 16u, ss_cold sample 3 then stopped with a time
+  step too small on d1 at 4.43 us, during the supply ramp, and the same
+  sample ran to its end with 3. The benches keep 3.
+- KLU in the offset bench, again: three samples at tt gave the same figures
+  in about 3% less time, inside the run-to-run spread, so it was not kept.
+- Clock edges of one 2 ns segment in place of five 4 ns segments: 8% fewer
+  time points in the offset bench (2,415 against 2,637 at tt sample 1) with
+  the same codes and flips. The edges have a history of stopping runs, and
+  8% did not pay for the risk, so it was not kept.
+
+An offset run now costs about 95 s of CPU on this machine with four runs at a
+time, and most of its time points fall within 100 ns of a clock edge, where
+the latch, its clock buffers and the search logic switch.
