@@ -131,9 +131,11 @@ rppd (RDACFILTER).
 | DNL sigma from code 63 to 64, 10 samples | 0.22 LSB | 0.26 LSB | 0.18 LSB |
 
 Each drain sees 0.25 pF from one DAC at tt, code 0 (unit drains with the
-kit's unshared junctions, and 10 fF of wiring), twice the 0.13 pF of the
-1u x 64u units and over the 0.1 pF that the plan allows. The booster loop is
-judged with it (boostloop bench).
+kit's unshared junctions, and 10 fF of wiring). That is twice the 0.13 pF of
+the 1u x 64u units and over the 0.1 pF budget of the architecture (section on
+the trim at the drains). The boostloop bench includes it, and the booster loop
+keeps 58.8 to 59.4 deg at zero codes and 66.5 to 68.1 deg at the null of a
+0.9 uA offset.
 
 ## Output sinks
 

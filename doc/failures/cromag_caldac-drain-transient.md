@@ -23,6 +23,30 @@ The units that were compared, in the scratch copy (charge, d2 and margin) and in
 
 The sigma of 1u x 64u is from 100 samples (cells document). The drain capacitance is the AC current into one DAC at 1 MHz, drain at 0.5 V, tt.
 
-The 2u x 16u unit took the kick out of every corner, and the channel bench read 92.8, 158.8 and -0.63 mV at tt, ss_cold and ff_hot. But its DNL at the MSB step spread twice as far as the area alone predicts (0.29, 0.35 and 0.24 LSB of sigma at tt, ss_cold and ff_hot), we think because the wider, shorter unit runs deeper in weak inversion, where its current follows its threshold more closely. Two of the 30 samples fell below -0.5 LSB (-0.50 at tt and -0.60 at ss_cold), so the dac_dnl row was missed. The units are now 2u x 32u (64 um2), which keep the DNL row with room and take the kick down to 1.3 fC a unit. Each drain carries 0.25 pF of unit drains at code 0, more than the 0.1 pF the plan allows.
+The 2u x 16u unit took the kick out of every corner, and the channel bench read 92.8, 158.8 and -0.63 mV at tt, ss_cold and ff_hot. But its DNL at the MSB step spread twice as far as the area alone predicts (0.29, 0.35 and 0.24 LSB of sigma at tt, ss_cold and ff_hot), we think because the wider, shorter unit runs deeper in weak inversion, where its current follows its threshold more closely. Two of the 30 samples fell below -0.5 LSB (-0.50 at tt and -0.60 at ss_cold), so the dac_dnl row was missed. The units are now 2u x 32u (64 um2), which keep the DNL row with room and take the kick down to 1.3 fC a unit. Each drain carries 0.25 pF of unit drains at code 0, more than the 0.1 pF budget of the architecture (section on the trim at the drains).
 
 A shorter unit follows its drain more than a 64u one. The reference's follower holds dacref about 0.18 V above d1 at ss_cold and 0.23 V below it at ff_hot, so the step runs low at ss_cold and high at ff_hot. With 2u x 16u units and 31 reference units calrange read it 5.2% low and 20.3% high, and a smaller follower (1u x 8u) moved both ends down by about 8%, so the spread stayed. The reference now has 32 units of 2u x 32u on the same 0.25 uA, which centres the step.
+
+Figures from the project's benches on the nominal die, with the extracted core and the 2u x 32u units (dac_dnl over 10 mismatch samples):
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer_margin_search, 1u x 64u units | -74.1 mV | | |
+| buffer_margin_search | 80.6 mV | 149.2 mV | -24.2 mV |
+| function (channel step) | 198.4 kOhm | 217.2 kOhm | 180.1 kOhm |
+| code_n and null_steps after the search | 50, 0.13 | 53, 0.93 | 44, 0.69 |
+| function_low_bias (bias_scale 0.8, 0.72 uA) | 198.7 kOhm | 217.4 kOhm | 180.4 kOhm |
+| cal_range, each DAC | 1.017 uA | 0.944 uA | 1.142 uA |
+| dac_step | +0.1% | -7.1% | +12.4% |
+| dac_dnl, worst of 10 samples | -0.33 LSB | -0.39 LSB | -0.29 LSB |
+| booster_phase_margin | 58.8 deg | 59.1 deg | 59.4 deg |
+| booster_margin_null | 67.0 deg | 66.5 deg | 68.1 deg |
+| range_step, worse offset | 198.7 kOhm | 217.4 kOhm | 180.5 kOhm |
+| range_share | 0.743 uA | 0.766 uA | 0.749 uA |
+| noise | 1.097 nA | 1.164 nA | 1.044 nA |
+| vcm_error, worst of bias_scale 0.8 to 1.2 | CMTT | CMSS | CMFF |
+| vcm_error_trimmed | CTTT | CTSS | CTFF |
+
+The booster loop lost about 3 deg to the larger drain capacitance (62.1 to 62.7 deg before the DACs moved to the drains).
+
+The margin at ff_hot is still missed. In the scratch copy at ff_hot, buffer 1 keeps only 5.6 mV before the search starts. The kicks still take the margin to -13.2 mV (buffer 1, at the MSB trial) and -20.6 mV (buffer 2, at the step from bit 6 to bit 5), against -85.6 and -122.7 mV with the 64u units. The turn-off of bit 6 drops d2 by 31 mV, the booster answers with up to 1.9 uA in buffer 2 (0.9 uA before) for a few tens of ns, and outp falls 18 mV. With 2u x 16u units the kick was gone, and what was left (-0.63 mV) was outp undershooting by about 25 mV after the MSB trial's 0.58 uA step, until the common-mode loop brought it back. So the margin at ff_hot needs more room at the buffers (60 mV at 0.75 V in the architecture's section on room at fast and hot) whichever unit is used.
