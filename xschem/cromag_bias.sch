@@ -282,7 +282,7 @@ C {lab_pin.sym} 4820 -330 0 1 {name=l221 lab=dacref_source}
 C {lab_pin.sym} 4780 -300 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 4820 -270 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 4820 -300 0 1 {name=l224 lab=vss}
-T {switch of 32 units, always on} 4860 -280 0 0 0.2 0.2 {}
+T {switch of 32 units at 0.25 um a unit, as in the DACs, always on} 4860 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -600 0 0 {name=MDACFOLLOW l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 -630 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 5180 -600 0 0 {name=l226 lab=dacref}

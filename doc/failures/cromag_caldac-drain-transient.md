@@ -44,8 +44,8 @@ Figures from the project's benches on the nominal die, with the extracted core a
 | range_step, worse offset | 198.7 kOhm | 217.4 kOhm | 180.5 kOhm |
 | range_share | 0.743 uA | 0.766 uA | 0.749 uA |
 | noise | 1.097 nA | 1.164 nA | 1.044 nA |
-| vcm_error, worst of bias_scale 0.8 to 1.2 | CMTT | CMSS | CMFF |
-| vcm_error_trimmed | CTTT | CTSS | CTFF |
+| vcm_error, worst of bias_scale 0.8 to 1.2 | 1.96 mV | 2.03 mV | 3.94 mV |
+| vcm_error_trimmed | 1.44 mV | 4.54 mV | 0.82 mV |
 
 The booster loop lost about 3 deg to the larger drain capacitance (62.1 to 62.7 deg before the DACs moved to the drains).
 
