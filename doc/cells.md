@@ -41,7 +41,7 @@ by width or by parallel units.
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
 | vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd; also the gate of the comparator's preamplifier bleed sources (w=1u l=8u) | 0.625 uA |
-| vbdac | cromag_bias | 31 DAC units (sg13_lv_nmos w=1u l=64u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 8.06 nA a unit |
+| vbdac | cromag_bias | 32 DAC units (sg13_lv_nmos w=2u l=32u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 7.81 nA a unit |
 
 The input stack runs from vdd through 117k of rppd (11 segments of 20u by
 0.5u, 73 mV at 0.625 uA and tt), the PMOS unit (w=6u l=6u), the PMOS cascode
