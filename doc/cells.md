@@ -130,6 +130,11 @@ rppd (RDACFILTER).
 | most negative DNL at a major transition, 10 samples | -0.33 LSB | -0.39 LSB | -0.29 LSB |
 | DNL sigma from code 63 to 64, 10 samples | 0.22 LSB | 0.26 LSB | 0.18 LSB |
 
+Over 100 mismatch samples (make dac-dnl) the DNL sigma from code 63 to 64 is
+0.16, 0.19 and 0.13 LSB at tt, ss_cold and ff_hot, and no sample falls below
+-0.39 LSB at any major transition. The 1u x 64u units had 0.13, 0.15 and
+0.11 LSB.
+
 Each drain sees 0.25 pF from one DAC at tt, code 0 (unit drains with the
 kit's unshared junctions, and 10 fF of wiring). That is twice the 0.13 pF of
 the 1u x 64u units and over the 0.1 pF budget of the architecture (section on
