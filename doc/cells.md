@@ -41,7 +41,7 @@ by width or by parallel units.
 | vgsen | cromag_bias | sensor replica: tail target plus the sensor's gate-source voltage | |
 | vbsf | cromag_bias | diode-connected sg13_lv_nmos w=1u l=4u, source at vss | 0.625 uA |
 | vbea | cromag_bias | diode-connected sg13_lv_pmos w=1u l=4u, source at vdd; also the gate of the comparator's preamplifier bleed sources (w=1u l=8u) | 0.625 uA |
-| vbdac | cromag_bias | 31 DAC units (sg13_lv_nmos w=1u l=64u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 8.06 nA a unit |
+| vbdac | cromag_bias | 32 DAC units (sg13_lv_nmos w=2u l=32u) with their source switch, drain held near d1 by a follower, then 20k of rppd to both DACs | 0.25 uA, so 7.81 nA a unit |
 
 The input stack runs from vdd through 117k of rppd (11 segments of 20u by
 0.5u, 73 mV at 0.625 uA and tt), the PMOS unit (w=6u l=6u), the PMOS cascode
@@ -130,10 +130,17 @@ rppd (RDACFILTER).
 | most negative DNL at a major transition, 10 samples | -0.33 LSB | -0.39 LSB | -0.29 LSB |
 | DNL sigma from code 63 to 64, 10 samples | 0.22 LSB | 0.26 LSB | 0.18 LSB |
 
+Over 100 mismatch samples (make dac-dnl) the DNL sigma from code 63 to 64 is
+0.16, 0.19 and 0.13 LSB at tt, ss_cold and ff_hot, and no sample falls below
+-0.39 LSB at any major transition. The 1u x 64u units had 0.13, 0.15 and
+0.11 LSB.
+
 Each drain sees 0.25 pF from one DAC at tt, code 0 (unit drains with the
-kit's unshared junctions, and 10 fF of wiring), twice the 0.13 pF of the
-1u x 64u units and over the 0.1 pF that the plan allows. The booster loop is
-judged with it (boostloop bench).
+kit's unshared junctions, and 10 fF of wiring). That is twice the 0.13 pF of
+the 1u x 64u units and over the 0.1 pF budget of the architecture (section on
+the trim at the drains). The boostloop bench includes it, and the booster loop
+keeps 58.8 to 59.4 deg at zero codes and 66.5 to 68.1 deg at the null of a
+0.9 uA offset.
 
 ## Output sinks
 
