@@ -16,9 +16,10 @@ vhold_level hold_level 0 pwl(0 {cm_start*(1-supply_ramp)} 10u {cm_start})
 bholdp outp hold_level i = v(hold) * v(outp, hold_level) / 1k
 bholdn outn hold_level i = v(hold) * v(outn, hold_level) / 1k
 
-* A relative tolerance of 1e-3 and steps up to 500 ns take 43% less CPU than
-* 1e-4 and 100 ns, with vcm_error within 0.01 mV at every corner and bias.
-.options reltol=1e-3
+* Steps up to 500 ns in place of 100 ns take about a quarter less CPU with the
+* same vcm_error. With a relative tolerance of 1e-3 as well, the CMFB fault's
+* run at ss_cold stopped with a time step too small on d1 during the supply
+* ramp, so the tolerance stays at 1e-4.
 
 .control
 set num_threads=1

@@ -205,7 +205,7 @@ def parse_dac(folder):
 def outputs_block(runner, core):
     op = core["op"]
     params = {"share_n": op["i(vsharen)"], "share_p": op["i(vsharep)"], "vcn": op["v(vcn)"],
-              "vbsf": op["v(vbsf)"], "vbea": op["v(vbea)"], "vbdac": op["v(vbdac)"]}
+              "vbsf": op["v(vbsf)"], "vbea": op["v(vbea)"]}
     runner.run(runner.deck(DECKS / "outputs_op.sp", params))
     nodeset(runner.folder / "outputs_nodes.ic", runner.folder / "outputs_nodeset.inc")
     runner.run(runner.deck(DECKS / "outputs_small_signal.sp", params))

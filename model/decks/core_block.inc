@@ -4,6 +4,10 @@
 xcore vdd 0 ibias vbn vcn vcp vbcg vbs tail d1 d2 d1 d2 outp_core outn_core cromag_core
 xbias vdd 0 vbn vcn vcp vbcg vbs vgsen vbdac vbsf vbea cromag_bias
 
+* both trim DACs on the drains, at zero codes
+xdacp vdd 0 vbdac 0 0 0 0 0 0 0 d1 cromag_caldac
+xdacn vdd 0 vbdac 0 0 0 0 0 0 0 d2 cromag_caldac
+
 * Outputs held at 0.75 V through meters. MBUF1 drives outn, MBUF2 outp. The
 * holds carry opposite AC for the buffers' output admittance.
 vholdp outp 0 dc 0.75 ac 0

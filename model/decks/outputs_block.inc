@@ -1,4 +1,4 @@
-* output-node block: loads, common-mode loop, both DACs at zero codes and the comparator
+* output-node block: loads, common-mode loop and the comparator
 
 vdd vdd 0 {vdd}
 
@@ -7,7 +7,6 @@ vdd vdd 0 {vdd}
 vvcn vcn 0 {vcn}
 vvbsf vbsf 0 {vbsf}
 vvbea vbea 0 {vbea}
-vvbdac vbdac 0 {vbdac}
 
 * the comparator's preamplifier tail from one core mirror unit
 iref vdd vbn 0.625u
@@ -19,9 +18,6 @@ rvcm vcm_source vcm 10k
 
 xload vdd 0 vcn outp outn vcmfb cromag_load
 xcmfb vdd 0 outp outn vcm vbsf vbea vcmfb cromag_cmfb
-* the DACs on the outputs, as cells/cromag.spice places them
-xdacp vdd 0 vbdac 0 0 0 0 0 0 0 outp cromag_caldac
-xdacn vdd 0 vbdac 0 0 0 0 0 0 0 outn cromag_caldac
 xcomp vdd 0 clk outp outn cmp vbn vbea cromag_comp
 xcoutp outp 0 cap_cmim w=25.8u l=25.8u m=1
 xcoutn outn 0 cap_cmim w=25.8u l=25.8u m=1
