@@ -116,6 +116,21 @@ Stretch rows are printed and gate nothing. The offset rows are the worst of
 approximation of the input current in six decisions from 32 nA down to 1 nA,
 so each offset figure is within 1 nA.
 
+## Input range and the sensor offset
+
+The DACs trim at the drains. After a search the DAC on the starved drain
+takes the sensor offset Ios from that drain, so both buffers carry the share s
+plus half of |Ios|, and a field input Iin adds Iin/2 to one buffer and takes
+Iin/2 from the other. A buffer therefore runs out at |Iin| = 2 s + |Ios|, about
+1.08 uA at tt with no sensor offset, and the range widens as the offset grows,
+up to the end of the calibration range. The range bench checks this on
+transistors: with the codes held at the null of a sensor offset of -0.9 uA or
++0.9 uA, steps of -0.5 and +0.5 uA read within 0.5% of the small-signal
+transimpedance at every corner, and the smaller buffer keeps 0.74 uA or
+more (Performance). A sensor offset beyond the calibration range (0.944 uA at
+ss_cold for the nominal die) cannot be trimmed, and the search then ends at
+full code with the output off its null.
+
 ## Curves
 
 The five figures below were drawn by `make -j4 plots` at commit 5ab83cc, whose
