@@ -31,32 +31,33 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on a clean clone of
-commit 78a260a on 2026-12-21, with HOME empty and shared/ beside it.
-signoff/cromag.toml and signoff/cromag_core.toml both ended in SIGNOFF PASS,
-with every planted fault caught, and the 172 tests passed. The core
-(cromag_core) is simulated from its drawn layout, extracted by Magic with
-capacitance only, in every row; the other cells are schematics. The datasheet
-(doc/datasheet.md) gives the same figures with their margins, the curves and
-the trim sequence.
+commit 329c927 on 2026-12-21, with HOME empty and shared/ beside it.
+signoff/cromag.toml ended in SIGNOFF OPEN, with every planted fault caught and
+one row of the project's own open: the buffer margin during the search at
+ff_hot, which is on the pending list. signoff/cromag_core.toml ended in SIGNOFF
+PASS, and the 226 tests passed. The core (cromag_core) is simulated from its
+drawn layout, extracted by Magic with capacitance only, in every row; the other
+cells are schematics. The datasheet (doc/datasheet.md) gives the same figures
+with their margins, the curves and the trim sequence.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 197.4 | 216.2 | 178.9 | met |
+| channel step Vdiff/Iin after the search, 0.4 uA sensor offset (function) | at least 140 kOhm | 198.4 | 217.2 | 180.1 | met |
 | transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | met |
-| bandwidth (ac) | at least 200 kHz | 675.3 | 557.3 | 841.9 | met |
-| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 7.0 | 9.0 | met |
-| offset before trim, worst of 10 samples, reported | none | 126.6 nA | 147.3 nA | 110.5 nA | stretch |
-| output offset at zero codes, worst of 10 samples | none | 24.1 mV | 30.0 mV | 19.1 mV | stretch |
-| offset at 0 C and 70 C after a trim at 27 C, worst of 5 samples | at most 40 nA | 11.0 |  |  | met (stretch) |
-| calibration range, each DAC | at least 0.9 uA | 1.046 | 1.025 | 1.098 | met |
-| output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.68 | 3.81 | 2.75 | met |
-| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.063 | 1.134 | 1.004 | met |
-| CM loop phase margin | at least 55 deg | 66.2 | 67.9 | 65.7 | met |
-| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 62.1 | 62.5 | 62.7 | met |
-| supply current with sensor and ibias | at most 70 uA | 48.3 |  |  | met |
-| start-up after a 10 us ramp | at most 50 us | 11.4 | 12.2 | 11.0 | met |
-| model transimpedance against the channel's (model bench) | at most 5% | 0.00004 | | | met |
-| common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 47.2 |  |  | stretch, missed |
+| bandwidth (ac) | at least 200 kHz | 561.9 | 463.1 | 699.9 | met |
+| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 5.0 | 9.0 | met |
+| offset before trim, worst of 10 samples, reported | none | 127.9 nA | 137.7 nA | 118.9 nA | stretch |
+| output offset at zero codes, worst of 10 samples | none | 25.3 mV | 30.1 mV | 21.3 mV | stretch |
+| offset at 0 C and 70 C after a trim at 27 C, worst of 5 samples | at most 40 nA | 17.0 |  |  | met (stretch) |
+| calibration range, each DAC | at least 0.9 uA | 1.017 | 0.944 | 1.142 | met |
+| output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.96 | 2.03 | 3.94 | met |
+| input noise, 1 Hz to 1 kHz, Icaln at code 112 with a 0.9 uA sensor offset | at most 2 nA rms | 1.097 | 1.164 | 1.044 | met |
+| CM loop phase margin | at least 55 deg | 61.6 | 64.6 | 60.6 | met |
+| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 58.8 | 59.1 | 59.4 | met |
+| supply current with sensor and ibias | at most 70 uA | 45.0 |  |  | met |
+| start-up after a 10 us ramp | at most 50 us | 11.5 | 12.4 | 10.9 | met |
+| model transimpedance against the channel's (model bench) | at most 5% | 0.00009 | | | met |
+| common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 45.4 |  |  | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
 | violations after detailed routing of the search logic | 0 | 0 | | | met |
 | worst setup and hold slack at slow, 5% derate | at least 0 ns | 2999.0, 0.369 | | | met |
@@ -66,7 +67,7 @@ the trim sequence.
 
 The flow rows are judged at tt only, because the flow runs once and times the
 slow and fast Liberty corners itself (search logic flow document). The model
-bench prints its agreement at every corner, 0.0002% at ss_cold and 0.0003% at
+bench prints its agreement at every corner, 0.0001% at ss_cold and 0.0005% at
 ff_hot, and the model document explains why it is so close.
 
 The project's own rows, from the same run:
@@ -74,21 +75,44 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | model transimpedance (model bench) | at least 140 kOhm | 198.1 | 216.9 | 179.7 |
-| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.424 | 0.444 | 0.432 |
+| output after the search, referred to the input, worst of 10 samples (offset bench) | at most 30 nA | 8.1 | 7.6 | 12.0 |
+| channel step after the search at bias_scale 0.8 with a 0.72 uA sensor offset | at least 140 kOhm | 198.7 | 217.4 | 180.4 |
+| range bench: step of +-0.5 uA, codes held at the null of a -0.9 or +0.9 uA offset | at least 140 kOhm | 198.7 | 217.4 | 180.5 |
+| range bench: smaller buffer current over the same steps | at least 0.1 uA | 0.743 | 0.766 | 0.749 |
+| booster loop phase margin, worse side, Icaln at code 112 with a 0.9 uA offset | at least 55 deg | 67.0 | 66.5 | 68.1 |
+| output common mode error, Icaln at code 112 with a 1.08 uA offset, bias_scale 1.2 | at most 30 mV | 1.44 | 4.54 | 0.82 |
+| DAC step against 8 nA times bias_scale | within 15% | +0.1% | -7.1% | +12.4% |
+| DAC DNL at the major transitions, worst of 10 samples | above -0.5 LSB | -0.33 | -0.39 | -0.29 |
+| comparator kick on either input (comp bench) | at most 1 mV | 0.32 | 0.42 | 0.69 |
+| comparator preamplifier gain, input 0.65 to 0.85 V | at least 5 | 8.7 | 10.3 | 7.1 |
+| comparator settling to 0.1 mV after a 50 mV step | at most 1 us | 0.46 | 0.29 | 0.41 |
+| comparator current | at most 2 uA | 1.44 | 1.38 | 1.54 |
+| comparator noise, 1 kHz to 1 GHz, input-referred | at most 0.3 mV rms | 0.091 | 0.074 | 0.115 |
+| smaller buffer share, cm bench, bias_scale 0.8 to 1.2 | at least 0.1 uA | 0.425 | 0.444 | 0.433 |
 | smaller buffer share over mismatch, 10 samples | at least 0.1 uA | 0.374 | 0.376 | 0.399 |
-| smaller buffer margin during the search (channel bench) | at least 0 mV | 88.4 | 154.1 | 0.2 |
+| smaller buffer margin during the search (channel bench) | at least 0 mV | 80.6 | 149.2 | -24.2 (open) |
 | sensor halves past saturation, bias_scale 0.8 to 1.2 | at least 50 mV | 53.4 | 52.2 | 57.2 |
 | tail unit and cascode margin | at least 0 mV | 24.9 | 15.4 | 14.1 |
 | Ibp and Ibn units and cascodes margin | at least 0 mV | 25.0 | 38.2 | 13.5 |
-| buffer margin at 0.75 V | at least 0 mV | 115.9 | 185.8 | 23.1 |
-| load sinks and cascodes margin | at least 0 mV | 75.2 | 128.8 | 23.1 |
+| buffer margin at 0.75 V | at least 0 mV | 117.9 | 187.6 | 25.1 |
+| load sinks and cascodes margin | at least 0 mV | 81.7 | 133.1 | 27.9 |
 
 The margins are vds - vdss of bench-side replicas on copies of each device's
 terminal voltages (the extracted core keeps its net names but not its device
 names), worst over bias_scale 0.8, 1.0 and 1.2. At the corner crossings,
-which run outside CI, every margin holds except the sensor halves at 1.08 V,
-85 C and fast process, which are up to 0.4 mV short of 50 mV (crossings
-document, and signoff/pending).
+which run outside CI and were last run before the DACs moved to the drains,
+every margin held except the sensor halves at 1.08 V, 85 C and fast process,
+which were up to 0.4 mV short of 50 mV (crossings document, and
+signoff/pending).
+
+The buffer margin during the search at ff_hot is the one row that fails. Each
+code change of a DAC on the drains moves some channel charge of its units
+into the drain, and at ff_hot the buffers keep only about 25 mV past their
+edge at 0.75 V, so for a few hundred ns one of them goes 24 mV into triode.
+The outputs settle long before the decision 5 us later, and the search still
+trims and steps (the channel and offset rows above). The three unit sizes
+tried are in the design-failure note on the DAC's drain transients, and the
+plan's next step gives the input stack 60 mV of room at fast and hot.
 
 The planted faults, each a patch under tests/faults whose first lines say it
 is a deliberate test bug, and what catches them in CI:
@@ -96,16 +120,26 @@ is a deliberate test bug, and what catches them in CI:
 | fault | caught by |
 |---|---|
 | CMFB error amplifier with its inputs swapped | vcm_error |
-| Ibp of 16 units in place of 15, in the schematic and drawn in the layout | model_transimpedance (0.7 to 1.1 kOhm) |
+| Ibp of 16 units in place of 15, in the schematic and drawn in the layout | model_transimpedance (0.72 to 1.13 kOhm) |
 | a search that keeps a trial bit it should clear | logic_bench |
 | an Ibn unit's cascode drain strapped to d1 in the layout | LVS (cromag_core.toml) |
 
 The offset bench finds the comparator's flip by a successive approximation of
-the input current, six decisions from 32 nA down to 1 nA, so each offset
-figure is within 1 nA. The untrimmed offset is the found code times the DAC
-unit plus the signed trimmed flip. The clock's edges are built from 4 ns
-segments, and all 30 offset runs and all five drift runs complete
+the input current, five decisions from 16 nA down to 1 nA, so each offset
+figure is within 1 nA and a flip beyond 32 nA fails the row. The untrimmed
+offset is the found code times the DAC unit plus the signed trimmed flip. The
+drift bench takes six decisions from 32 nA. The clock's edges are built from
+4 ns segments, and all 30 offset runs and all five drift runs complete
 (design-failure note on the offset runs that stopped at a clock edge).
+
+Two records run outside CI, because 10 samples cannot estimate a sigma.
+`make comp-offset` found the comparator's input-referred offset over 100
+mismatch samples at each corner (at commit fa8cadd, whose comparator is the
+one above; tt over 99 samples, because sample 91 stopped at a clock edge of
+the comp bench, which now uses 2 ns segments): sigma 0.78, 0.74 and 0.87 mV at
+tt, ss_cold and ff_hot, worst 2.2 mV. `make dac-dnl` found the DNL of one DAC
+over 100 samples at each corner (at commit 8580614, the DAC above): sigma at
+the MSB step 0.16, 0.19 and 0.13 LSB, worst -0.39 LSB.
 
 ## Set-up and use
 
@@ -122,25 +156,39 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-Wall time of each bench's run in the CI run of commit 78a260a, taken from its
-run folder's file times, with eight runs at a time on eight cores and one
-ngspice thread each: ac 21 to 35 s, boostloop 44 to 59 s, calrange 31 s,
-channel 278 to 307 s, cm 64 to 83 s for each bias_scale, cmloop 26 to 33 s,
-drift 194 to 230 s, flow 143 s, model 34 to 37 s, noise 11 to 18 s, offset
-127 to 176 s, opmargin 13 to 17 s, startup 121 to 135 s, supply 125 s, and
-the core bench of cromag_core.toml 4 to 12 s. The mismatch benches repeat
-their run for every sample (10 at each of three corners for offset and the
-core bench, 10 at tt for ac, 5 at tt for drift). The whole CI run took
-1,529 s of wall time and 9,737 s of CPU time (9,662 s user, 75 s system) on
-an 8-core machine with a 2.0 GHz Xeon. That is under 3 hours but over the
-7,000 s that CI is held to; the offset bench alone is about half of it
-(design-failure note on CI time). The CI run of commit 861d095, before the
-static benches found their operating points by gmin stepping, had taken
-12,375 s of CPU and 48 minutes. A last CI run, of commit 10ce14c (a model
-bench that takes the flip search's constants from benches/flip.py, and docs),
-gave the same figures and verdicts in 10,106 s of CPU (10,027 s user, 79 s
-system) and 27 minutes, so the CPU time varies by about 4% from run to run
-here.
+The CI run of commit 329c927 took 1,051 s of wall time and 6,823 s of CPU
+time (6,756 s user, 67 s system) on an 8-core machine with a 2.0 GHz Xeon,
+under the 7,000 s that CI is held to, with no other work on the machine. An
+earlier CI run of the same benches, with two other simulations beside it and
+the cm bench at smaller steps, stopped on the CMFB fault after about 9,000 s
+of CPU, so the margin is thin and depends on a quiet machine (design-failure
+note on CI time). Each bench's share of the run of 329c927, as the sum of its
+runs' wall times from their run folders' file times, eight runs at a time on
+eight cores and one ngspice thread each:
+
+| bench | runs | each (s) | in all (s) |
+|---|---|---|---|
+| offset | 30 | 66 to 109 | 2,448 |
+| channel | 6 | 116 to 133 | 751 |
+| drift | 5 | 121 to 140 | 653 |
+| cm | 12, and 9 more for the CMFB fault | 37 to 57 | 535 |
+| boostloop | 6 | 45 to 100 | 364 |
+| ac | 13 | 20 to 32 | 337 |
+| range | 6 | 26 to 44 | 197 |
+| dac | 30 | 4 to 9 | 160 |
+| flow | 1 | 120 | 120 |
+| opmargin | 9 | 9 to 14 | 106 |
+| model | 3, and 3 more for the Ibp fault | 27 to 37 | 98 |
+| cmloop | 3 | 29 to 35 | 92 |
+| calrange | 3 | 26 to 29 | 84 |
+| startup | 3 | 20 to 25 | 69 |
+| noise | 3 | 13 to 16 | 43 |
+| supply | 1 | 42 | 42 |
+| comp | 3 | 9 to 10 | 29 |
+
+The specification's runs come to 6,128 s. The faults (172 s of wall time at two
+runs at a time), cromag_core.toml (its core bench, DRC, LVS and extraction),
+the build and the tests take the rest.
 
 The flow runs on one core inside signoff, which sets OMP_NUM_THREADS to 1. By
 hand, `make flow` on 8 cores took 112 s of wall time and 156 s of CPU time

@@ -78,7 +78,7 @@ digital supply and has these ports:
 ## Performance
 
 Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
-clone of commit 78a260a on 2026-12-21, with HOME empty. The core is simulated
+clone of commit 329c927 on 2026-12-21, with HOME empty. The core is simulated
 from its extraction and the rest of the channel from its schematics, on
 transistors. The model rows are from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column
@@ -89,32 +89,58 @@ model bench printed there.
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
 | transimpedance at 1 kHz (ac) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | 39.7 kOhm | extracted |
-| channel step Vdiff/Iin after the search, 0.4 uA sensor offset | at least 140 kOhm | 197.4 | 216.2 | 178.9 | 38.9 kOhm | extracted |
-| bandwidth, 1 pF on each output | at least 200 kHz | 675.3 | 557.3 | 841.9 | 357.3 kHz | extracted |
-| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 7.0 | 9.0 | 21.0 nA | extracted |
-| offset before the search, worst of 10 samples | reported | 126.6 nA | 147.3 nA | 110.5 nA | | extracted |
-| output offset at zero codes, worst of 10 samples | reported | 24.1 mV | 30.0 mV | 19.1 mV | | extracted |
-| calibration range, each DAC | at least 0.9 uA | 1.046 | 1.025 | 1.098 | 0.125 uA | extracted |
-| output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.68 | 3.81 | 2.75 | 26.2 mV | extracted |
-| input noise, 1 Hz to 1 kHz | at most 2 nA rms | 1.063 | 1.134 | 1.004 | 0.866 nA | extracted |
-| common-mode loop phase margin | at least 55 deg | 66.2 | 67.9 | 65.7 | 10.7 deg | extracted |
-| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 62.1 | 62.5 | 62.7 | 7.1 deg | extracted |
-| supply current, sensor and ibias included | at most 70 uA | 48.3 | | | 21.7 uA | extracted |
-| start-up after a 10 us supply ramp | at most 50 us | 11.4 | 12.2 | 11.0 | 37.8 us | extracted |
-| model transimpedance against the channel's | at most 5% | 0.00004 | 0.0002 | 0.0003 | 5.0% | model |
+| channel step Vdiff/Iin after the search, 0.4 uA sensor offset | at least 140 kOhm | 198.4 | 217.2 | 180.1 | 40.1 kOhm | extracted |
+| bandwidth, 1 pF on each output | at least 200 kHz | 561.9 | 463.1 | 699.9 | 263.1 kHz | extracted |
+| offset after the search, worst of 10 samples | at most 30 nA | 7.0 | 5.0 | 9.0 | 21.0 nA | extracted |
+| offset before the search, worst of 10 samples | reported | 127.9 nA | 137.7 nA | 118.9 nA | | extracted |
+| output offset at zero codes, worst of 10 samples | reported | 25.3 mV | 30.1 mV | 21.3 mV | | extracted |
+| calibration range, each DAC | at least 0.9 uA | 1.017 | 0.944 | 1.142 | 0.044 uA | extracted |
+| output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.96 | 2.03 | 3.94 | 26.1 mV | extracted |
+| input noise, 1 Hz to 1 kHz, Icaln at code 112 with a 0.9 uA sensor offset | at most 2 nA rms | 1.097 | 1.164 | 1.044 | 0.836 nA | extracted |
+| common-mode loop phase margin | at least 55 deg | 61.6 | 64.6 | 60.6 | 5.6 deg | extracted |
+| booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 58.8 | 59.1 | 59.4 | 3.8 deg | extracted |
+| supply current, sensor and ibias included | at most 70 uA | 45.0 | | | 25.0 uA | extracted |
+| start-up after a 10 us supply ramp | at most 50 us | 11.5 | 12.4 | 10.9 | 37.6 us | extracted |
+| model transimpedance against the channel's | at most 5% | 0.00009 | 0.0001 | 0.0005 | 5.0% | model |
 | model transimpedance (the project's own row) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | 39.7 kOhm | model |
-| offset at 0 C and 70 C after a 27 C trim, worst of 5 samples (stretch) | at most 40 nA | 11.0 | | | 29.0 nA | extracted |
-| common-mode rejection at 1 kHz, worst of 10 samples (stretch) | at least 60 dB | 47.2 | | | missed by 12.9 dB | extracted |
+| offset at 0 C and 70 C after a 27 C trim, worst of 5 samples (stretch) | at most 40 nA | 17.0 | | | 23.0 nA | extracted |
+| common-mode rejection at 1 kHz, worst of 10 samples (stretch) | at least 60 dB | 45.4 | | | missed by 14.7 dB | extracted |
+| output after the search, referred to the input, worst of 10 samples (the project's own) | at most 30 nA | 8.1 | 7.6 | 12.0 | 18.0 nA | extracted |
+| channel step at bias_scale 0.8 with a 0.72 uA sensor offset (the project's own) | at least 140 kOhm | 198.7 | 217.4 | 180.4 | 40.4 kOhm | extracted |
+| step of +-0.5 uA with the codes at the null of a -0.9 or +0.9 uA offset (the project's own) | at least 140 kOhm | 198.7 | 217.4 | 180.5 | 40.5 kOhm | extracted |
+| smaller buffer current over the same steps (the project's own) | at least 0.1 uA | 0.743 | 0.766 | 0.749 | 0.643 uA | extracted |
+| booster loop at the null of a 0.9 uA offset, worse side (the project's own) | at least 55 deg | 67.0 | 66.5 | 68.1 | 11.5 deg | extracted |
+| common mode with Icaln at the null of a 1.08 uA offset, bias_scale 1.2 (the project's own) | at most 30 mV | 1.44 | 4.54 | 0.82 | 25.5 mV | extracted |
+| DAC step against 8 nA times bias_scale (the project's own) | within 15% | +0.1% | -7.1% | +12.4% | 2.6% | schematic DAC |
+| DAC DNL at the major transitions, worst of 10 samples (the project's own) | above -0.5 LSB | -0.33 | -0.39 | -0.29 | 0.11 LSB | schematic DAC |
 | smaller buffer share over mismatch, 10 samples (the project's own) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | 0.274 uA | extracted |
-| smaller buffer margin during the search (the project's own) | at least 0 mV | 88.4 | 154.1 | 0.17 | 0.17 mV | extracted |
+| smaller buffer margin during the search (the project's own) | at least 0 mV | 80.6 | 149.2 | -24.2 | missed by 24.2 mV, pending | extracted |
 | search logic bench: failed checks, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus |
 | core area | reported | 63,369 um2 | | | | layout |
 
 Stretch rows are printed and gate nothing. The offset rows are the worst of
 10 fixed-seed mismatch samples at each corner, and the drift row the worst of
 5 at tt. The offset bench finds the comparator's flip by a successive
-approximation of the input current in six decisions from 32 nA down to 1 nA,
-so each offset figure is within 1 nA.
+approximation of the input current in five decisions from 16 nA down to 1 nA,
+so each offset figure is within 1 nA, and the drift bench takes six from
+32 nA.
+
+The comparator (comp bench, nominal die, the same CI run) has a preamplifier
+gain of 8.7, 10.3 and 7.1 at tt, ss_cold and ff_hot (the smallest over inputs
+of 0.65 to 0.85 V), settles to 0.1 mV within 0.46 us of a 50 mV step, draws
+1.44 to 1.54 uA, kicks either input by 0.69 mV at most and has 0.074 to
+0.115 mV rms of noise from 1 kHz to 1 GHz, input-referred. Two records run
+outside CI, because 10 samples cannot estimate a sigma:
+
+| record | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| comparator offset, sigma over 100 samples (mV) | 0.78 | 0.74 | 0.87 | `make comp-offset` at commit fa8cadd; tt over 99 samples, sample 91 stopped at a clock edge of the comp bench, which now uses 2 ns segments |
+| worst comparator offset of the 100 (mV) | 2.10 | 2.02 | 2.18 | the same |
+| DAC DNL at the MSB step, sigma over 100 samples (LSB) | 0.16 | 0.19 | 0.13 | `make dac-dnl` at commit 8580614 |
+| worst DNL at any major transition of the 100 (LSB) | -0.33 | -0.39 | -0.29 | the same |
+
+At ff_hot three comparator sigmas over the 179.7 kOhm transimpedance are
+14.6 nA, and with one 9 nA DAC step the trimmed output stays inside 30 nA.
 
 ## Input range and the sensor offset
 
@@ -133,7 +159,7 @@ full code with the output off its null.
 
 ## Curves
 
-The five figures below were drawn by `make -j4 plots` at commit 5ab83cc, whose
+The five figures below were drawn by `make -j4 plots` at commit ae7f8f8, whose
 circuits and benches are those of the CI run named above. Each names its
 source under the plot.
 
@@ -142,13 +168,12 @@ source under the plot.
 ![Vdiff against Iin, model and transistors](transfer.png)
 
 Both curves are for the channel bench's die at tt: a 0.4 uA geometric sensor
-offset, trimmed by the search to code_n 48. The line is the model's long field
+offset, trimmed by the search to code_n 50. The line is the model's long field
 sweep and the points are the transfer bench on transistors with code_n held at
-48 (benches/transfer.sp, core extracted). The output clips where the buffer
-that loses current is cut off. The trim works at the outputs and leaves the
-sensor offset in the buffer shares, so the linear range is not centred: the
-model's runs from -1.49 to +0.69 uA at tt, and about +-1.1 uA without a sensor
-offset (model document, long field sweep).
+50 (benches/transfer.sp, core extracted). The output clips where the buffer
+that loses current is cut off. The trim takes the offset from the starved
+drain, so the linear range is centred, and the model's runs from -1.49 to
++1.48 uA at tt, 2 s + |Ios| as above (model document, long field sweep).
 
 ### Transimpedance against frequency
 
@@ -162,10 +187,12 @@ output pole of the 200 kOhm loads and about 1.2 pF sets the bandwidth.
 ![Input-referred current noise density](noise.png)
 
 The noise bench at the three corners, referred to Iin. The sensor halves'
-flicker noise dominates below 1 kHz. The comparator is clocked and ngspice has
-no periodic noise analysis, so the comparator's own noise is only an
-estimate from .noise of its input stage (about 0.2 mV rms at its input, model
-bench), and it does not enter this figure.
+flicker noise dominates below 1 kHz. The bench holds Icaln at code 112 with a
+0.9 uA sensor offset, as a trimmed channel always has one DAC on. The
+comparator is clocked and ngspice has no periodic noise analysis, so the
+comparator's own noise is only an estimate from .noise of its preamplifier
+(0.07 to 0.12 mV rms at its input, comp bench), and it does not enter this
+figure.
 
 ### Trim coverage
 
@@ -174,7 +201,7 @@ bench), and it does not enter this figure.
 The model's trim coverage at each corner: 10,000 dies whose mismatch comes
 from seeded instance runs of the blocks at that corner, each trimmed by the
 search with the comparator's offset and a noisy decision. All of them end
-within 30 nA, with a trimmed sigma of 4.9 to 5.2 nA and a worst die of 14.6 nA
+within 30 nA, with a trimmed sigma of 4.4 to 5.3 nA and a worst die of 12.5 nA
 (model document, trim coverage).
 
 ### Layout of the core
@@ -223,7 +250,7 @@ edge (search logic flow document).
 The channel bench at tt on transistors (core extracted) with a 0.4 uA sensor
 offset: reset released at 12 us, start at 22 us, the first code change at
 40 us, done near 110 us, then Iin steps of +0.5 uA and -0.5 uA. The search
-ends on code_n 48, and the steps read about 197 kOhm.
+ends on code_n 50, and the steps read about 198 kOhm.
 
 ## Operation
 
@@ -251,16 +278,24 @@ latch, which reads the outputs once a clock period.
 ## Noise contributors
 
 The channel's input-referred noise from 1 Hz to 1 kHz is given in the
-performance table. Its split was taken from a block-level .noise run of the
-core and bias with ideal 200 kOhm loads at tt, made while the first cut with
-plain common-gate buffers and 266 kOhm of degeneration was designed
-(schematic): sensor halves 1.02 nA, Ibp and Ibn 0.14 nA, their degeneration
-0.03 nA, buffers 0.02 nA, loads 0.02 nA, 1.04 nA in all. The sensor's own
-flicker noise dominates. The degeneration is now 117 kOhm, and the channel's
-noise at tt rose from 1.046 to 1.063 nA (CI runs of commits 23f8c0b and
-759c7bd, extracted core). The split has not been run again. The model's
-block noise (core block against the output-node block) gives the same
-1.063 nA at tt (model document).
+performance table. The noise bench prints each part's share of the power, and
+at tt in the CI run of commit 329c927 (Icaln at code 112 with a 0.9 uA sensor
+offset, core extracted) the split of the 1.097 nA is:
+
+| part | nA rms | share of the power |
+|---|---|---|
+| sensor half 1 | 0.724 | 43.6% |
+| sensor half 2 | 0.724 | 43.6% |
+| cromag_core (mirrors, cancellation sources, buffers, boosters) | 0.276 | 6.3% |
+| cromag_bias, of which the DAC reference's feed is 0.20 | 0.244 | 4.9% |
+| cromag_load | 0.088 | 0.6% |
+| the bench's ibias mirror | 0.102 | 0.8% |
+| everything else, the DAC units included | | 0.03% |
+
+The sensor halves dominate. The DAC reference's feed (its two PMOS units and
+the NMOS feed unit) is the largest part that the trim adds, because the 20k on
+the DAC gate line does not filter the 1 Hz to 1 kHz band. At zero codes the
+model's block noise gives 1.064 nA at tt (model document).
 
 ## Search logic implementation
 
@@ -303,9 +338,13 @@ crossing:
 | ff, 1.32 V, 85 C, res wcs | 1.67 | 1.098 | 11.8 | 63.1 | 57.7 |
 
 The common-mode error and the sensor margin are the worst over bias_scale 0.8,
-1.0 and 1.2. The crossings were run before the changes that shortened the
-benches for CI (shorter power-up and flip search), which do not touch the
-circuit.
+1.0 and 1.2. The crossings were run with the first cut's DACs at the outputs
+and the comparator without its preamplifier, and have not been run again
+since. One crossing case of the new trim was run by itself: at ff, 1.08 V,
+85 C, res wcs and bias_scale 1.2, with Icaln at code 112 and a 1.08 uA sensor
+offset, the output common mode sat 24.9 mV low (`signoff sim` of the cm bench
+on crossings/cromag_crossings.toml with the DACs of 1u x 64u, before the units
+became 2u x 32u), inside the 30 mV.
 
 ## Not simulated or not met
 
@@ -313,28 +352,31 @@ circuit.
   saturation edge, up to 0.4 mV short of the project's own 50 mV bound (corner
   crossings). The attempts are in the design-failure note on the input
   stack's headroom.
-- Common-mode rejection at 1 kHz, a stretch row, is missed: 47.2 dB
+- Common-mode rejection at 1 kHz, a stretch row, is missed: 45.4 dB
   worst over 10 samples against 60 dB (design-failure note on common-mode
   rejection).
-- The search nulls the comparator's decision, not the output. The latch's
-  own offset (about 3.8 mV sigma of the input pair, model) stays at the
-  output after the search, so the output can be up to about 50 nA from its
-  null at the input while the flip row reads a few nA (review runs on copies
-  of the offset and channel benches, core extracted, cromag architecture,
-  review of the corners and the drawn core). The flip row is the specification's definition
-  of the trimmed offset and is met.
-- The DACs trim at the outputs, so a sensor offset stays in the buffer shares
-  and narrows the linear range on one side. Near the end of the calibration
-  range (0.9 uA) the starved buffer carries under 0.1 uA and a +0.5 uA step
-  reads 136.8 kOhm at tt and 126.5 kOhm at ff_hot (channel bench with a
-  0.9 uA sensor offset, same review). The benches judge offsets up to
-  0.4 uA.
+- The buffer margin during the search, a row of the project's own, is missed
+  at ff_hot: a code change of a DAC on the drains takes one buffer 24.2 mV
+  into triode for a few hundred ns, because the buffers keep only about
+  25 mV past their edge at 0.75 V there. The search still trims and the
+  steps read 180 kOhm. The input stack's room at fast and hot comes next
+  (design-failure note on the DAC's drain transients).
+- Each drain carries 0.25 pF of DAC unit drains, over the plan's 0.1 pF. The
+  booster loop keeps 58.8 deg or more.
+- A code change also kicks the DAC gate line. A review deck of its own found
+  an MSB trial still 14 to 31 nA off at the decision; no bench of the
+  project's own measures a trial's current at the decision yet (design review
+  document, row 39).
+- The DAC gate line's 20k does not filter the 1 Hz to 1 kHz band, so the DAC
+  reference's feed adds about 0.2 nA of noise with one DAC on.
+- The corner crossings were last run before the DACs moved to the drains and
+  the preamplifier went in.
 - Noise is from .noise only. The comparator's noise is an estimate, and no
   bench adds noise to a transient.
 - The model's transfer is straight between hard clips, its bandwidth is a
   single pole (3 to 9% below the ac bench), and its mismatch leaves out the
-  buffers, boosters, bias cell, common-mode loop, DAC switches and the latch
-  (model document).
+  buffers, boosters, bias cell, common-mode loop, DAC switches, the
+  preamplifier's loads and the latch (model document).
 - The search logic's layout has no DRC or LVS run of its own, and its STA
   uses the flow's single extraction at both Liberty corners (search logic flow
   document).

@@ -160,32 +160,30 @@ makes it exit non-zero without printing a figure.
 | noise_rms_na | input-referred noise from 1 Hz to 1 kHz |
 | output_common_mode_v | from the output-node block |
 
-Figures of the model from `signoff sim signoff/cromag.toml model --corner C`
-on commit c405046 (2026-12-21), the core extracted. The records' own bench
-runs on commit 6f55d9a printed the same figures. The ac, calrange and noise
-figures in brackets are those of the CI run of commit c6780d2 (README).
+Figures of the model bench in the CI run of commit 329c927 (README), the core
+extracted. The ac, calrange and noise figures in brackets are those of the same
+run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transimpedance, model (kOhm) | 198.12 | 216.91 | 179.71 |
-| transimpedance, channel in the same run (kOhm) | 198.12 (ac 198.1) | 216.91 (216.9) | 179.71 (179.7) |
-| error (%) | 0.00004 | 0.0002 | 0.0003 |
-| bandwidth, model (kHz) | 642.2 (ac 677.6) | 543.7 (560.7) | 767.4 (844.1) |
-| shares s1, s2 (uA) | 0.5416, 0.5416 | 0.5674, 0.5674 | 0.5467, 0.5467 |
+| transimpedance, model (kOhm) | 198.12 | 216.91 | 179.68 |
+| transimpedance, channel in the same run (kOhm) | 198.12 (ac 198.1) | 216.91 (216.9) | 179.69 (179.7) |
+| error (%) | 0.00009 | 0.0001 | 0.0005 |
+| bandwidth, model (kHz) | 541.6 (ac 561.9) | 459.4 (463.1) | 644.6 (699.9) |
+| shares s1, s2 (uA) | 0.5416, 0.5416 | 0.5674, 0.5674 | 0.5469, 0.5469 |
 | current gains at 1 kHz | 0.9930 | 0.9949 | 0.9905 |
-| Reff (kOhm), Ceff (pF) | 199.5, 1.242 | 218.0, 1.343 | 181.4, 1.143 |
-| DAC unit (nA) | 8.195 | 8.072 | 8.592 |
-| calibration range, model (uA) | 1.048 (calrange 1.046) | 1.031 (1.025) | 1.102 (1.098) |
-| comparator offset, nominal (mV) | -0.023 | 0.023 | 0.024 |
-| comparator noise, estimate (uV rms) | 198 | 156 | 228 |
-| input noise, model (nA rms) | 1.063 (noise 1.063) | 1.134 (1.134) | 1.004 (1.004) |
-| CPU of the whole signoff sim (s) | 49.6 | 50.1 | 42.5 |
+| Reff (kOhm), Ceff (pF) | 199.5, 1.473 | 218.0, 1.589 | 181.4, 1.361 |
+| DAC unit (nA) | 7.980 | 7.418 | 8.956 |
+| calibration range, model (uA) | 1.014 (calrange 1.017) | 0.942 (0.944) | 1.137 (1.142) |
+| comparator offset, nominal (mV) | -0.010 | 0.010 | 0.010 |
+| comparator noise, estimate (uV rms) | 105 | 85 | 134 |
+| input noise at zero codes, model (nA rms) | 1.064 | 1.134 | 1.006 |
 
-The comparator's offset in this table was found with the nine-decision flip
-search of that commit. With the six-decision search to 1 nA that the offset
-bench uses from commit 861d095 on, the comparator block resolves 0.1 mV and
-reads -0.099, 0.099 and 0.099 mV, and the other figures are unchanged
-(`signoff sim -j 3 signoff/cromag.toml model --corner tt,ss_cold,ff_hot`).
+The noise bench runs with Icaln at code 112 and a 0.9 uA sensor offset, and
+reads 1.097, 1.164 and 1.044 nA, so one DAC on adds about 0.25 nA in
+quadrature at tt. The comparator's offset is found to 0.01 mV, one decision of
+its search. Ceff is larger than before the preamplifier, whose input pair adds
+about 0.3 pF to each output.
 
 The model and the channel agree to a few parts in a million because the model
 is a decomposition of the same linear circuit at the same operating point. The
@@ -220,11 +218,11 @@ that the bench adds the seeded instance run to its blocks, and then the model
 coverage and sweep CSV files (one column trimmed_na in nA, signed, one row a
 die; and iin_ua, vdiff_mv), a JSON summary beside each, the bench's log and
 run folder. Every figure in this section is from the model, on block
-parameters with the core extracted, made by the commands below on commit
-6f55d9a (2026-12-21). That commit had the first cut's DACs, which sourced
-into the outputs, and the comparator without its preamplifier. The records
-have not been made again since the DACs moved to the drains and the
-preamplifier went in, so the tables below describe that earlier channel.
+parameters with the core extracted. `make -j4 plots` made the coverage and
+sweep records at commit ae7f8f8 (2026-12-21), whose circuits are those of the
+CI run above. The drift record was made at commit 6f55d9a, with the first
+cut's DACs at the outputs and the comparator without its preamplifier, and
+has not been made again.
 
 ### Mismatch sigmas
 
@@ -234,12 +232,14 @@ From 200 instances of each contributor, seed 1, kit mismatch sections.
 |---|---|---|---|
 | sensor Id1 - Id2 (nA) | 92.5 | 105.5 | 81.1 |
 | one Ibp or Ibn unit (nA) | 1.54 | 1.56 | 1.54 |
-| one load's Norton current (nA) | 6.27 | 5.20 | 7.15 |
-| one DAC unit (relative) | 4.2% | 4.9% | 3.6% |
-| comparator input pair (mV) | 3.82 | 3.83 | 3.81 |
+| one load's Norton current (nA) | 6.96 | 5.69 | 7.85 |
+| one DAC unit, 2u x 32u on d1 (relative) | 1.4% | 1.7% | 1.2% |
+| comparator preamplifier pair (mV) | 0.68 | 0.68 | 0.58 |
 
 The sensor's own mismatch dominates the untrimmed offset, much as its flicker
-noise dominates the channel's noise.
+noise dominates the channel's noise. The comparator's figure is the pair's
+alone; its loads and the latch behind the gain add about 0.1 mV more over the
+comp bench's 100 samples (0.74 to 0.87 mV, datasheet).
 
 ### Trim coverage
 
@@ -248,25 +248,19 @@ noise dominates the channel's noise.
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dies trimmed to 30 nA or less | 100.00% | 100.00% | 100.00% |
-| trimmed offset, mean (nA) | 0.03 | 0.06 | 0.05 |
-| trimmed offset, sigma (nA) | 4.98 | 4.91 | 5.19 |
-| trimmed offset, 99.9% of dies within (nA) | 11.6 | 11.6 | 12.5 |
-| trimmed offset, worst die (nA) | 14.2 | 13.8 | 14.2 |
-| untrimmed offset, sigma (nA) | 95.4 | 107.6 | 85.1 |
-| untrimmed offset, worst die (nA) | 382 | 431 | 341 |
-| largest code_p, code_n | 46, 43 | 53, 50 | 39, 37 |
-| decision noise at the outputs (uV rms) | 289 | 291 | 291 |
-
-`make -j4 plots` ran the coverage and sweep records again at commit 5ab83cc,
-after the comparator block moved to the six-decision flip search. Every die
-was again trimmed to 30 nA or less at every corner, with a trimmed sigma of
-4.97, 4.89 and 5.21 nA and a worst die of 13.8, 14.1 and 14.6 nA (tt, ss_cold,
-ff_hot), and the sweeps gave the same codes, slopes and ranges.
+| trimmed offset, mean (nA) | 0.07 | 0.02 | 0.09 |
+| trimmed offset, sigma (nA) | 4.71 | 4.39 | 5.28 |
+| trimmed offset, 99.9% of dies within (nA) | 10.5 | 10.1 | 11.6 |
+| trimmed offset, worst die (nA) | 12.1 | 11.1 | 12.5 |
+| untrimmed offset, sigma (nA) | 93.3 | 106.0 | 82.3 |
+| untrimmed offset, worst die (nA) | 373 | 424 | 329 |
+| largest code_p, code_n | 46, 46 | 56, 57 | 36, 36 |
+| decision noise at the outputs (uV rms) | 235 | 260 | 225 |
 
 The trimmed offset spreads over about one DAC step on either side of zero, as
-a successive approximation leaves it, and no die needs more than 53 of the 127
+a successive approximation leaves it, and no die needs more than 57 of the 127
 codes. The offset bench's worst untrimmed offset of 10 transistor samples
-(126, 148 and 111 nA) lies near 1.3 to 1.4 model sigma.
+(128, 138 and 119 nA) lies near 1.3 to 1.4 model sigma.
 
 ### Long field sweep
 
@@ -276,22 +270,21 @@ and no mismatch.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| codes after the search (code_p, code_n) | 0, 48 | 0, 49 | 0, 46 |
+| codes after the search (code_p, code_n) | 0, 50 | 0, 53 | 0, 44 |
 | slope (kOhm) | 198.1 | 216.9 | 179.7 |
 | linear from (uA) | -1.485 | -1.535 | -1.495 |
-| linear to (uA) | +0.685 | +0.735 | +0.695 |
-| Vdiff clipped below, above (mV) | -294.6, +137.6 | -333.7, +161.2 | -270.1, +126.7 |
+| linear to (uA) | +1.480 | +1.520 | +1.485 |
+| Vdiff clipped below, above (mV) | -295.2, +295.2 | -332.7, +332.7 | -269.3, +269.3 |
 | linear range without a sensor offset (uA) | +-1.085 | +-1.135 | +-1.095 |
 
 The linear range ends where the slope leaves 1% of its value at the null. The
-first cut's trim sourced into the outputs, so it left the sensor offset in the
-shares.
-The buffer on d2 runs out at about +0.7 uA and the one on d1 at about -1.5 uA,
-where without an offset both run out at about 1.1 uA. The channel bench, run
-for this comparison with `signoff sim signoff/cromag.toml channel --corner tt`
-and `--corner ff_hot` on commit 6f55d9a, ended its search on transistors on
-code_n 48 at tt and 46 at ff_hot, the model's codes. It was not run at
-ss_cold for this comparison.
+trim takes the sensor offset from the starved drain, so after it both buffers
+carry the share plus half the offset, and the range is centred and wider than
+without an offset: 2 s + |Ios|, 1.08 + 0.40 uA at tt. The first cut's trim at
+the outputs left the offset in the shares, and its range ran from -1.49 to
++0.69 uA at tt. The channel bench of the CI run ended its search on
+transistors on code_n 50, 53 and 44 at tt, ss_cold and ff_hot, the model's
+codes.
 
 ### Offset drift
 

@@ -196,3 +196,11 @@ margins and every opmargin figure read as in the CI run.
 An offset run now costs about 95 s of CPU on this machine with four runs at a
 time, and most of its time points fall within 100 ns of a clock edge, where
 the latch, its clock buffers and the search logic switch.
+
+The CI run of commit 329c927, with these benches and no other work on the
+machine, passed in 6,823 s of CPU (6,756 s user, 67 s system) and 17.5 minutes
+of wall time, under the 7,000 s (README, with each bench's share). The run of
+commit 54cbeb0 before it, with the cm bench at 1e-3 and two other simulations
+beside it on the machine, spent 6,656 s of CPU on signoff/cromag.toml alone
+before it stopped on the CMFB fault, so a busy machine takes the run over the
+budget.
