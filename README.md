@@ -114,6 +114,14 @@ trims and steps (the channel and offset rows above). The three unit sizes
 tried are in the design-failure note on the DAC's drain transients, and the
 plan's next step gives the input stack 60 mV of room at fast and hot.
 
+The DACs trim at the drains, so after a search both buffers carry the share s
+plus half the sensor offset Ios, and the linear input range is centred on the
+trimmed null and spans |Iin| up to 2 s + |Ios|: about +-1.08 uA at tt with no
+offset, and -1.49 to +1.48 uA with the channel bench's 0.4 uA offset (model's
+long field sweep). The range bench holds steps of +-0.5 uA at the null of
+-0.9 and +0.9 uA offsets to within 0.5% of the transimpedance at every corner
+(datasheet, input range and the sensor offset).
+
 The planted faults, each a patch under tests/faults whose first lines say it
 is a deliberate test bug, and what catches them in CI:
 
