@@ -7,15 +7,12 @@ import sys
 import numpy as np
 
 import wrdata
+from flip import PERIOD, searched_value
 
-# the search of benches/comp.sp, input in mV
+# the search of benches/comp.sp, input in mV, on the clock of the flip search
 DECISIONS = 8
 FIRST_MV = 2.56
-PERIOD = 10e-6
 START = 10e-6
-BEFORE_MOVE = 0.1e-6
-AFTER_MOVE = 0.8e-6
-STEP_TOLERANCE = 0.02
 
 # Kick windows from the start of each clock edge. A falling edge's window ends
 # before the search moves the input.
@@ -30,34 +27,8 @@ SETTLE_BAND_MV = 0.1
 
 
 def flip_mv(time, state):
-    """Differential input in mV at which the decision flips, from v(search_state).
-
-    Every decision must move the input by its own step, so a run cut short or
-    a stuck comparator fails, and so does a flip outside the search's range,
-    which leaves every decision going one way.
-    """
-    end = START + DECISIONS * PERIOD + 1e-6
-    if time[-1] < end - 1e-9:
-        raise ValueError(f"the run ends at {time[-1] * 1e6:.2f} us, before the last move at {end * 1e6:.2f} us")
-
-    def at(moment):
-        return float(np.interp(moment, time, state))
-
-    if abs(at(START + PERIOD)) > 1e-3 * FIRST_MV:
-        raise ValueError("the input is not zero before the first decision")
-
-    directions = []
-    for decision in range(DECISIONS):
-        edge = START + (decision + 1) * PERIOD
-        moved = at(edge + AFTER_MOVE) - at(edge + BEFORE_MOVE)
-        step = FIRST_MV / 2**decision
-        if abs(abs(moved) - step) > STEP_TOLERANCE * step:
-            raise ValueError(f"decision {decision} moved the input by {moved:.4f} mV, not by {step:.4f} mV")
-        directions.append(np.sign(moved))
-    if all(direction == directions[0] for direction in directions):
-        raise ValueError(f"every decision went one way: the flip lies outside +-{2 * FIRST_MV:.2f} mV "
-                         "or the comparator polarity is swapped")
-    return at(end)
+    """Differential input in mV at which the decision flips, from v(search_state)."""
+    return searched_value(time, state, START, FIRST_MV, DECISIONS, 1, "mV")
 
 
 def kick_mv(time, level):

@@ -35,14 +35,17 @@ def decisions_for(first):
 
 
 def flip_current(time, state, start, first):
-    """Return the flip current in A from v(flip_state) (1 V for 1 uA).
+    """Return the flip current in A from v(flip_state) (1 V for 1 uA)."""
+    return searched_value(time, state * 1e-6, start, first, decisions_for(first), 1e9, "nA")
 
-    Every decision must move the input by its own step, flip_first/2^k, so a
-    run cut short or a stuck comparator fails. A flip outside the search range
-    leaves every decision going one way and also fails.
+
+def searched_value(time, value, start, first, decisions, scale, unit):
+    """End value of a successive approximation whose decision k moves value by first/2^k.
+
+    Every decision must move the input by its own step, so a run cut short or
+    a stuck comparator fails. A flip outside the search range leaves every
+    decision going one way and also fails. scale and unit only word the errors.
     """
-    current = state * 1e-6
-    decisions = decisions_for(first)
     end = start + decisions * PERIOD + 1e-6
     if time[-1] < end - 1e-9:
         raise ValueError(f"the run ends at {time[-1] * 1e6:.2f} us, before the last decision at {end * 1e6:.2f} us")
@@ -50,7 +53,7 @@ def flip_current(time, state, start, first):
         raise ValueError("the run starts after the search")
 
     def at(moment):
-        return float(np.interp(moment, time, current))
+        return float(np.interp(moment, time, value))
 
     if abs(at(start + PERIOD)) > 1e-3 * first:
         raise ValueError("the input is not zero before the first decision")
@@ -61,12 +64,12 @@ def flip_current(time, state, start, first):
         moved = at(edge + AFTER_MOVE) - at(edge + BEFORE_MOVE)
         step = first / 2**decision
         if abs(abs(moved) - step) > STEP_TOLERANCE * step:
-            raise ValueError(
-                f"decision {decision} moved the input by {moved * 1e9:.3f} nA, not by {step * 1e9:.3f} nA")
+            raise ValueError(f"decision {decision} moved the input by {moved * scale:.4g} {unit}, "
+                             f"not by {step * scale:.4g} {unit}")
         directions.append(np.sign(moved))
 
     if all(direction == directions[0] for direction in directions):
-        raise ValueError(f"every decision went one way: the flip lies outside +-{2 * first * 1e9:.0f} nA "
+        raise ValueError(f"every decision went one way: the flip lies outside +-{2 * first * scale:.3g} {unit} "
                          "or the comparator polarity is swapped")
     return at(end)
 
