@@ -164,37 +164,40 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-The CI run of commit 329c927 took 1,051 s of wall time and 6,823 s of CPU
-time (6,756 s user, 67 s system) on an 8-core machine with a 2.0 GHz Xeon,
-under the 7,000 s that CI is held to, with no other work on the machine. An
-earlier CI run of the same benches, with two other simulations beside it and
-the cm bench at smaller steps, stopped on the CMFB fault after about 9,000 s
-of CPU, so the margin is thin and depends on a quiet machine (design-failure
-note on CI time). Each bench's share of the run of 329c927, as the sum of its
-runs' wall times from their run folders' file times, eight runs at a time on
-eight cores and one ngspice thread each:
+The last CI run, of commit e63d34d (the comp bench's script sharing the flip
+search's check, and documents, after 329c927), took 975 s of wall time and
+6,306 s of CPU time (6,244 s user, 61 s system) on an 8-core machine with a
+2.0 GHz Xeon, with no other work on the machine, and every figure in
+values.csv equal to that of 329c927. The run of 329c927 took 1,051 s and
+6,823 s (6,756 s user, 67 s system). Both are under the 7,000 s that CI is held
+to. An earlier CI run, of commit 54cbeb0, with two other simulations beside it
+on the machine, spent 6,656 s of CPU on signoff/cromag.toml alone before it
+stopped on the CMFB fault, so the budget holds only on a quiet machine
+(design-failure note on CI time). Each bench's share of the run of e63d34d, as
+the sum of its runs' wall times from their run folders' file times, eight runs
+at a time on eight cores and one ngspice thread each:
 
 | bench | runs | each (s) | in all (s) |
 |---|---|---|---|
-| offset | 30 | 66 to 109 | 2,448 |
-| channel | 6 | 116 to 133 | 751 |
-| drift | 5 | 121 to 140 | 653 |
-| cm | 12, and 9 more for the CMFB fault | 37 to 57 | 535 |
-| boostloop | 6 | 45 to 100 | 364 |
-| ac | 13 | 20 to 32 | 337 |
-| range | 6 | 26 to 44 | 197 |
-| dac | 30 | 4 to 9 | 160 |
-| flow | 1 | 120 | 120 |
-| opmargin | 9 | 9 to 14 | 106 |
-| model | 3, and 3 more for the Ibp fault | 27 to 37 | 98 |
-| cmloop | 3 | 29 to 35 | 92 |
-| calrange | 3 | 26 to 29 | 84 |
-| startup | 3 | 20 to 25 | 69 |
-| noise | 3 | 13 to 16 | 43 |
-| supply | 1 | 42 | 42 |
-| comp | 3 | 9 to 10 | 29 |
+| offset | 30 | 65 to 97 | 2,340 |
+| channel | 6 | 104 to 128 | 688 |
+| drift | 5 | 107 to 114 | 549 |
+| cm | 12, and 9 more for the CMFB fault | 32 to 51 | 501 |
+| boostloop | 6 | 37 to 87 | 327 |
+| ac | 13 | 18 to 24 | 277 |
+| range | 6 | 24 to 43 | 191 |
+| dac | 30 | 4 to 11 | 175 |
+| flow | 1 | 108 | 108 |
+| calrange | 3 | 33 to 37 | 106 |
+| opmargin | 9 | 7 to 11 | 87 |
+| model | 3, and 3 more for the Ibp fault | 26 to 31 | 85 |
+| cmloop | 3 | 18 to 23 | 61 |
+| startup | 3 | 16 to 22 | 56 |
+| supply | 1 | 32 | 32 |
+| noise | 3 | 9 to 13 | 31 |
+| comp | 3 | 8 to 9 | 26 |
 
-The specification's runs come to 6,128 s. The faults (172 s of wall time at two
+The specification's runs come to 5,640 s. The faults (169 s of wall time at two
 runs at a time), cromag_core.toml (its core bench, DRC, LVS and extraction),
 the build and the tests take the rest.
 

@@ -204,3 +204,5 @@ commit 54cbeb0 before it, with the cm bench at 1e-3 and two other simulations
 beside it on the machine, spent 6,656 s of CPU on signoff/cromag.toml alone
 before it stopped on the CMFB fault, so a busy machine takes the run over the
 budget.
+The last CI run, of commit e63d34d, gave the same figures in 6,306 s of CPU
+(6,244 s user, 61 s system) and 16 minutes of wall time.
