@@ -122,6 +122,10 @@ with both DACs' gates on it, stays above the loop's crossover, and 4 pF of MIM
 on dacref is the dominant pole. vbdac_ref reaches the DAC gates through 20k of
 rppd (RDACFILTER).
 
+The figures below are from `signoff sim` of the dac and calrange benches at
+commit 8eb5a58 (schematic DAC, core extracted for calrange). The CI run of
+commit 329c927 gave the same step and DNL figures.
+
 | figure (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | unit step, dac bench, mean of 10 samples | 8.01 nA | 7.45 nA | 8.96 nA |
@@ -130,7 +134,7 @@ rppd (RDACFILTER).
 | most negative DNL at a major transition, 10 samples | -0.33 LSB | -0.39 LSB | -0.29 LSB |
 | DNL sigma from code 63 to 64, 10 samples | 0.22 LSB | 0.26 LSB | 0.18 LSB |
 
-Over 100 mismatch samples (make dac-dnl) the DNL sigma from code 63 to 64 is
+Over 100 mismatch samples (make dac-dnl at commit 8580614) the DNL sigma from code 63 to 64 is
 0.16, 0.19 and 0.13 LSB at tt, ss_cold and ff_hot, and no sample falls below
 -0.39 LSB at any major transition. The 1u x 64u units had 0.13, 0.15 and
 0.11 LSB.
@@ -140,7 +144,7 @@ kit's unshared junctions, and 10 fF of wiring). That is twice the 0.13 pF of
 the 1u x 64u units and over the 0.1 pF budget of the architecture (section on
 the trim at the drains). The boostloop bench includes it, and the booster loop
 keeps 58.8 to 59.4 deg at zero codes and 66.5 to 68.1 deg at the null of a
-0.9 uA offset.
+0.9 uA offset (CI run of commit 329c927, core extracted).
 
 ## Output sinks
 
@@ -151,9 +155,11 @@ degeneration, because its drop with the whole tail in it sets the floor of
 vcmfb. After a trim at the drains the buffers take up to 1.29 uA while the
 loads give 1.48 uA at 1.08 V with res wcs, so at ff, 1.08 V, 85 C a sink must
 turn down to about 0.2 uA. At 1.32 V and bias_scale 0.8 with zero codes the
-same sink must still carry about 2.4 uA. The cm bench puts the output common
-mode 24.9 mV low in the first case (against the 30 mV row) and 3.9 mV high in
-the second.
+same sink must still carry about 2.4 uA. The cm bench put the output common
+mode 24.9 mV low in the first case (against the 30 mV row; `signoff sim` on
+crossings/cromag_crossings.toml with the 1u x 64u DAC units, core extracted),
+and in the CI run of commit 329c927 it reads 3.9 mV high in the second
+(ff_hot, bias_scale 0.8).
 
 ## Comparator
 
@@ -183,6 +189,10 @@ The pair's gates add about 0.3 pF to each channel output, so the ac bench's
 bandwidth falls from 675, 557 and 842 kHz to 548, 455 and 673 kHz at tt,
 ss_cold and ff_hot (nominal die), still well above 200 kHz.
 
+The figures below are from the comp bench on the nominal die (schematic), in
+the CI run of commit 329c927, except the row at 1.08 V, which comes from
+`signoff sim` of the same bench at 1.08 V at commit b808ce0.
+
 | figure (comp bench, nominal die) | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
 | gain at 1 kHz, smallest over 0.65 to 0.85 V in | 8.69 | 10.30 | 7.05 | 5 or more |
@@ -190,14 +200,14 @@ ss_cold and ff_hot (nominal die), still well above 200 kHz.
 | settling to 0.1 mV at the input after a 50 mV step | 0.46 us | 0.29 us | 0.41 us | 1 us or less |
 | supply current, latch idle | 1.44 uA | 1.38 uA | 1.54 uA | 2 uA or less |
 | noise, 1 kHz to 1 GHz at the output over the gain | 0.091 mV | 0.074 mV | 0.115 mV | 0.3 mV rms or less |
-| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.33 mV | 0.41 mV | 0.69 mV | 1 mV or less |
+| kick on either input, 200 kOhm and 1 pF from 0.75 V | 0.32 mV | 0.42 mV | 0.69 mV | 1 mV or less |
 
 The comp bench finds the input-referred offset by a successive approximation
 of the differential input, eight decisions from 2.56 mV down to 0.02 mV, so
 each offset is within 0.02 mV. `make comp-offset` runs it over 100 mismatch
 samples at each of the three corners and writes the mean and sigma to
 build/comp/offset.txt. The budget is 1.2 mV sigma for the preamplifier and
-latch together. The last record gave:
+latch together. The last record, at commit fa8cadd, gave:
 
 | corner | samples | mean | sigma | largest | largest kick |
 |---|---|---|---|---|---|
