@@ -63,9 +63,12 @@ module tb_cromag_search;
   int done_rises = 0;
   int done_fall = 0;
 
+  real done_time = 0.0;
+
   always @(posedge done) begin
     done_rises++;
     done_fall = falls;
+    done_time = $realtime;
   end
 
   // unknown outputs once reset has been applied
@@ -207,6 +210,37 @@ module tb_cromag_search;
     after_rise();
   endtask
 
+  // rst_n released 0.1 us after a rising edge and start raised 0.1 us after the
+  // next one, for one period: the falling edge between them is the first after
+  // the release, and the search begins at the falling edge after the raise.
+  task automatic case_start_after_release();
+    logic [6:0] p, n;
+    int rises;
+    real seen_time;
+    offset_na = 211.0;
+    ideal(offset_na, p, n);
+    after_rise();
+    rst_n = 1'b0;
+    @(posedge clk);
+    #100 rst_n = 1'b1;
+    rises = done_rises;
+    @(posedge clk);
+    #100 start = 1'b1;
+    seen_time = $realtime + PERIOD_NS / 2 - 100.0;
+    @(posedge clk);
+    #100 start = 1'b0;
+    after_rise(DECISIONS + 2);
+    searches++;
+    if (done_rises != rises + 1)
+      miss("start_after_release", $sformatf("done rose %0d times", done_rises - rises));
+    else if (done_time - seen_time != DECISIONS * PERIOD_NS)
+      miss("start_after_release", $sformatf("done %0.1f us after the falling edge that saw start",
+                                            (done_time - seen_time) / 1000.0));
+    if (code_p !== p || code_n !== n)
+      miss("start_after_release", $sformatf("p=%0d n=%0d, ideal p=%0d n=%0d", code_p, code_n, p,
+                                            n));
+  endtask
+
   task automatic case_reset_mid_search();
     offset_na = 517.0;
     after_rise();
@@ -341,6 +375,7 @@ module tb_cromag_search;
     case_reset_unknown_inputs();
     case_reset_mid_search();
     case_start_through_reset();
+    case_start_after_release();
     search("start_pulse", 251.0);
     search("start_pulse", -251.0);
     case_start_held();
