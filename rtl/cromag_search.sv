@@ -47,12 +47,19 @@ module cromag_search (
     if (bit_index != 3'd0) next_code = next_code | (mask >> 1);
   end
 
+  // start as seen at the last falling edge. Every falling edge after the
+  // release samples it, also one that does not act below because no rising
+  // edge came before it, so a start raised after that edge is taken at the
+  // next. A start held high through reset is never seen low and begins nothing.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) start_seen <= 1'b1;
+    else start_seen <= start;
+
   // Branch on cmp and start with if/else only, so that an unknown input takes
   // a defined branch in simulation and never reaches the outputs.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       taken      <= 1'b0;
-      start_seen <= 1'b1;  // a start held high through reset begins nothing
       state      <= IDLE;
       use_n      <= 1'b0;
       bit_index  <= 3'd0;
@@ -60,8 +67,7 @@ module cromag_search (
       code_n     <= 7'd0;
       done       <= 1'b0;
     end else if (decided != taken) begin
-      taken      <= decided;
-      start_seen <= start;
+      taken <= decided;
 
       case (state)
         IDLE:

@@ -46,6 +46,19 @@ def test_bench_catches_kept_bit(tmp_path):
     assert failures > 0
 
 
+# The bench must see a start lost when start_seen is sampled only at the
+# falling edges that act, so that the first edge after the reset release,
+# which does not act, leaves its reset value in place.
+def test_bench_catches_start_lost_after_release(tmp_path):
+    text = RTL.read_text()
+    broken = text.replace("else start_seen <= start;", "else if (decided != taken) start_seen <= start;")
+    assert broken != text
+    output = run_bench(tmp_path, broken)
+    failures, _ = closing_counts(output)
+    assert failures > 0
+    assert "MISS start_after_release" in output
+
+
 def test_closing_lines_required():
     for garbled in ("", "failures = 0\n", "unknown_outputs = 0\nfailures = 0\n"):
         try:
