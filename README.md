@@ -60,17 +60,19 @@ with their margins, the curves and the trim sequence.
 | common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 45.4 |  |  | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
 | violations after detailed routing of the search logic | 0 | 0 | | | met |
-| worst setup and hold slack at slow, 5% derate | at least 0 ns | 2999.0, 0.369 | | | met |
-| worst setup and hold slack at fast, 5% derate | at least 0 ns | 2999.5, 0.097 | | | met |
+| worst setup and hold slack at slow, 5% derate | at least 0 ns | 2999.0, 0.381 | | | met |
+| worst setup and hold slack at fast, 5% derate | at least 0 ns | 2999.5, 0.101 | | | met |
 | core area (drawn) | none | 63,369 um2 | | | reported |
 | smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | met |
 
-The flow rows are judged at tt only, because the flow runs once and times the
+The flow rows come from `signoff sim` of the flow bench on commit d6aa0e8,
+whose search logic samples start at every falling edge after the reset
+release. They are judged at tt only, because the flow runs once and times the
 slow and fast Liberty corners itself (search logic flow document). The model
 bench prints its agreement at every corner, 0.0001% at ss_cold and 0.0005% at
 ff_hot, and the model document explains why it is so close.
 
-The project's own rows, from the same run:
+The project's own rows, from the CI run of 329c927:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

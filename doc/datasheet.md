@@ -58,7 +58,7 @@ digital supply and has these ports:
 |---|---|---|
 | clk | in | the same 100 kHz clock |
 | rst_n | in | asynchronous reset, active low |
-| start | in | a search begins when start is seen low at one falling clock edge and high at the next |
+| start | in | a search begins when start is seen low at one falling clock edge after the reset release and high at the next |
 | cmp | in | the comparator's decision |
 | code_p[6:0], code_n[6:0] | out | the DAC codes |
 | done | out | high from the end of a search until the next start |
@@ -222,8 +222,9 @@ DAC inputs until the next search.
    within 12.2 us of the start of a 10 us supply ramp at every corner
    (start-up bench). The benches release rst_n at 12 us.
 2. Raise start for at least one clock period, changing it 1 ns to 1 us after
-   a rising clock edge. The logic sees it at the next falling edge, clears
-   both codes and lowers done.
+   a rising clock edge that comes after the one rst_n was released after, so
+   that a falling edge after the release sees start low. The logic sees it
+   high at the next falling edge, clears both codes and lowers done.
 3. The comparator decides at each rising edge and the logic acts at the
    falling edge after it. The first decision, with both codes at zero, picks
    the DAC that opposes the offset (cmp = 1 picks code_n). The next seven set
@@ -300,22 +301,21 @@ model's block noise gives 1.064 nA at tt (model document).
 ## Search logic implementation
 
 The search is 25 registers. After the stock OpenROAD flow for ihp-sg13g2 it
-is 177 cells on a 124 um square die (search logic flow document, from
-`signoff sim` of the flow bench on commit 01e1224). OpenSTA times it at the
+is 180 cells on a 124 um square die (search logic flow document, from
+`signoff sim` of the flow bench on commit d6aa0e8). OpenSTA times it at the
 slow Liberty (1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5%
-derate. The figures below are from the flow bench of the CI run named under
-Performance:
+derate. The figures below are from that flow bench run:
 
 | figure | limit | value |
 |---|---|---|
 | violations left after detailed routing | 0 | 0 |
 | worst setup slack, slow | at least 0 ns | 2999.0 ns |
-| worst hold slack, slow | at least 0 ns | 0.369 ns |
+| worst hold slack, slow | at least 0 ns | 0.381 ns |
 | worst setup slack, fast | at least 0 ns | 2999.5 ns |
-| worst hold slack, fast | at least 0 ns | 0.097 ns |
+| worst hold slack, fast | at least 0 ns | 0.101 ns |
 
 The setup slack is large because the codes have microseconds to reach the
-DACs. The worst hold path is the done register into itself at the fast
+DACs. The worst hold path is the code_n[6] register into itself at the fast
 corner.
 
 ## Corner crossings

@@ -63,28 +63,26 @@ counted as setup and hold. The STA session fails if any driven net lacks
 parasitics or if check_setup finds an unclocked register or an unconstrained
 endpoint.
 
-From `signoff sim signoff/cromag.toml flow --corner tt` on commit 01e1224 (the flow bench of the CI run of commit 78a260a gave the same five figures):
+From `signoff sim signoff/cromag.toml flow --corner tt` on commit d6aa0e8:
 
 | figure | limit | value |
 |---|---|---|
 | route_violations | at most 0 | 0 |
-| setup_slow_ns | at least 0 | 2998.996 |
-| hold_slow_ns | at least 0 | 0.369 |
-| setup_fast_ns | at least 0 | 2999.524 |
-| hold_fast_ns | at least 0 | 0.097 |
+| setup_slow_ns | at least 0 | 2998.980 |
+| hold_slow_ns | at least 0 | 0.381 |
+| setup_fast_ns | at least 0 | 2999.518 |
+| hold_fast_ns | at least 0 | 0.101 |
 
 The worst setup paths are the codes against their 2 us budget. The worst
-hold path is done into itself at the fast corner. The design has 177 cells
-(2,694 um2) after the flow, among them 5 clock buffers, 24 clock inverters
+hold path is code_n[6] into itself at the fast corner. The design has 180
+cells (2,680 um2) after the flow, among them 5 clock buffers, 24 clock inverters
 in front of the falling-edge registers, 3 dummy loads on the tree and 2 hold
 buffers.
 
-The bench ran in 150 s of wall time and 153 s of CPU time (131 s user, 22 s
-system) on this 8-core machine. signoff sets OMP_NUM_THREADS to 1, so nproc
-gives one core to the flow. About 50 s of that is the flow Makefile's own
-start-up between steps, and detailed routing takes 47 s. `make flow` by hand
-with two cores took 130 s of wall time and 159 s of CPU time with the same
-figures. The flow has not been run with eight threads.
+That bench run took 76 s of wall time and 81 s of CPU time (65 s user, 16 s
+system) on this 8-core machine, as flow/flow.py printed it. signoff sets
+OMP_NUM_THREADS to 1, so nproc gives one core to the flow. The flow has not
+been run with eight threads.
 
 The extraction is the flow's single OpenRCX corner, used at both Liberty
 corners. The layout's DRC and LVS are not run, because the flow's
