@@ -74,14 +74,15 @@ flow:
 # of build/crossings/summary.txt is one bench at one crossing; a run that fails
 # is kept in the summary too.
 CROSSINGS := ss_hot ff_cold ff_hot_low sf fs ss_res_bcs ff_res_wcs
-CROSSING_BENCHES := cm calrange startup opmargin boostloop
+CROSSING_BENCHES := cm calrange startup opmargin boostloop cmloop
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt) build/crossings/cm_trimmed.txt
 	cat $^ > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
-# cm and opmargin run at each sensor bias; each run's folder is kept beside its log
+# cm, opmargin and cmloop run at each sensor bias; each run's folder is kept beside its log
 CROSSING_AT_cm := --at bias_scale=0.8,1.0,1.2
 CROSSING_AT_opmargin := --at bias_scale=0.8,1.0,1.2
+CROSSING_AT_cmloop := --at bias_scale=0.8,1.0,1.2
 # cm with Icaln at the null of a 1.08 uA sensor offset at bias_scale 1.2, where
 # the output sinks run lowest: fast and hot at low supply only
 build/crossings/cm_trimmed.txt: all
