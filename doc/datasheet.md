@@ -202,7 +202,12 @@ The model's trim coverage at each corner: 10,000 dies whose mismatch comes
 from seeded instance runs of the blocks at that corner, each trimmed by the
 search with the comparator's offset and a noisy decision. All of them end
 within 30 nA, with a trimmed sigma of 4.4 to 5.3 nA and a worst die of 12.5 nA
-(model document, trim coverage).
+(model document, trim coverage). This coverage is for mismatch alone. The
+model leaves out the kick of a code change on the DAC gate line, and its dies
+carry no sensor offset, so none has its null near a major transition of a
+DAC. Its worst die therefore does not bound a die whose sensor offset, which
+may lie anywhere inside the calibration range, puts the null near such a
+transition.
 
 ### Layout of the core
 
@@ -240,8 +245,10 @@ DAC inputs until the next search.
 | decision k of the bits, k = 1 to 7, and its code change | 5 + 10 k us, 10 + 10 k us |
 | done high, codes final | 80 us |
 
-Codes change 5 us before each decision, which leaves about 20 output time
-constants for the DAC and the outputs to settle. The flow's timing
+Codes change 5 us before each decision. A code change kicks the DAC gate
+line, which has not recovered by the decision, so a trial near a major
+transition can be decided wrongly and the search can end a step below the
+null. The flow's timing
 constraints ask the controller for rst_n and start between 1 ns and 1 us
 after a rising edge, and give the codes and done 2 us before the next rising
 edge (search logic flow document).
@@ -363,9 +370,11 @@ became 2u x 32u), inside the 30 mV.
   (design-failure note on the DAC's drain transients).
 - Each drain carries 0.25 pF of DAC unit drains, over the plan's 0.1 pF. The
   booster loop keeps 58.8 deg or more.
-- A code change also kicks the DAC gate line. A review deck of its own found
-  an MSB trial still 14 to 31 nA off at the decision; no bench of the
-  project's own measures a trial's current at the decision yet (design review
+- A code change also kicks the DAC gate line, and the trial current has not
+  recovered at the decision 5 us later. The channel as built fails here: a
+  trial near a major transition can be decided wrongly, and the search can
+  end a step below the null. No bench of the project's own has measured a
+  trial's current at the decision, so no figure is given (design review
   document, row 39).
 - The DAC gate line's 20k does not filter the 1 Hz to 1 kHz band, so the DAC
   reference's feed adds about 0.2 nA of noise with one DAC on.
@@ -376,7 +385,8 @@ became 2u x 32u), inside the 30 mV.
 - The model's transfer is straight between hard clips, its bandwidth is a
   single pole (3 to 9% below the ac bench), and its mismatch leaves out the
   buffers, boosters, bias cell, common-mode loop, DAC switches, the
-  preamplifier's loads and the latch (model document).
+  preamplifier's loads and the latch. Its search decides on settled DAC
+  currents and leaves out the kick on the DAC gate line (model document).
 - The search logic's layout has no DRC or LVS run of its own, and its STA
   uses the flow's single extraction at both Liberty corners (search logic flow
   document).

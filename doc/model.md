@@ -259,7 +259,10 @@ comp bench's 100 samples (0.74 to 0.87 mV, datasheet).
 
 The trimmed offset spreads over about one DAC step on either side of zero, as
 a successive approximation leaves it, and no die needs more than 57 of the 127
-codes. The offset bench's worst untrimmed offset of 10 transistor samples
+codes. The coverage is for mismatch alone. The dies carry no sensor offset and
+the model leaves out the DAC gate line's kick, so no die has its null near a
+major transition, and the worst die does not bound a die whose sensor offset
+puts its null there. The offset bench's worst untrimmed offset of 10 transistor samples
 (128, 138 and 119 nA) lies near 1.3 to 1.4 model sigma.
 
 ### Long field sweep
@@ -314,6 +317,10 @@ worst of 5 transistor samples was 11.2 nA.
   to a hard clip, and the sweep's nonlinearity is zero by construction.
 - The bandwidth is a single output pole.
 - Mismatch covers the contributors listed above and nothing else.
+- A code change kicks the DAC gate line on the transistors, and the trial
+  current has not recovered at the decision. The model's search decides on
+  settled DAC currents, so it leaves out a wrong decision near a major
+  transition and the search ending a step below the null.
 - The comparator's noise is an estimate, and the records draw it and the
   channel's noise afresh for every decision.
 - The records run at tt, ss_cold and ff_hot only, and the drift at tt only.
