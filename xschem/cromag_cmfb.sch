@@ -102,7 +102,7 @@ C {sg13g2_pr/rppd.sym} 600 2100 0 0 {name=Rmirrorout w=0.5e-6 l=38.85e-6 model=r
 C {lab_pin.sym} 600 2070 0 1 {name=l55 lab=outdeg}
 C {lab_pin.sym} 600 2130 0 1 {name=l56 lab=vss}
 T {20k, small, because its drop with the whole tail in it adds to the floor of vcmfb} 640 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Ccomp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Ccomp model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 1 {name=l57 lab=vcmfb}
 C {lab_pin.sym} 1200 1830 0 1 {name=l58 lab=vss}
-T {2 pF dominant pole, about 70 deg margin} 1240 1780 0 0 0.2 0.2 {}
+T {2.6 pF dominant pole, 60 deg with fast transistors at 1.32 V and -20 C} 1240 1780 0 0 0.2 0.2 {}
