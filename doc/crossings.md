@@ -6,7 +6,8 @@ also asks for one run of each block's shortest bench at the crossings its
 ranges allow before the corners count as closed. These are slow at 85 C, fast
 at -20 C, fast and hot at 1.08 V, the skewed processes sf and fs, and each
 resistor and capacitor corner set against the opposite transistor corner. The
-benches are cm, calrange, startup, opmargin and boostloop, and the crossings are:
+benches are cm, calrange, startup, opmargin, boostloop and cmloop, and the
+crossings are:
 
 | crossing | process | vdd | temp | res, cap, hbt |
 |---|---|---|---|---|
@@ -31,6 +32,12 @@ extracted with capacitance only, and the other cells from their schematics, as
 in CI. Each run's folder and log are kept under build/crossings/. The whole
 run took 29 minutes of wall time and 4188 s of CPU time (user and system),
 while other simulations shared the machine.
+
+cmloop joined the crossings later and was run by itself on 2026-12-22 with
+`make build/crossings/cmloop.txt` on the design of commit 966ea82, whose
+common-mode loop has 42u x 42u of MIM on vcmfb. It ran at each crossing with
+`--at bias_scale=0.8,1.0,1.2`, in 5 minutes of wall time and 303 s of CPU
+time. The other benches were not run again on that commit.
 
 ## Results
 
@@ -62,9 +69,28 @@ figure outside its bound is in bold.
 | ss_res_bcs | 51.6 / 51.8 / 52.0 | 15.3 / 16.3 / 17.3 | 22.2 / 38.7 / 55.1 | 224.6 / 208.0 / 192.1 | 111.6 / 131.7 / 151.2 | 0.431 / 0.447 / 0.461 |
 | ff_res_wcs | 57.7 / 57.9 / 58.0 | 17.2 / 20.9 / 24.5 | 30.7 / 51.7 / 72.6 | 53.4 / 34.5 / 15.7 | 46.5 / 68.7 / 90.2 | 0.569 / 0.586 / 0.602 |
 
-Every locked limit holds at every crossing: the common mode, the share, the
-calibration range, the start-up and the booster loops. Every opmargin bound
-holds except one.
+In the run of commit 759c7bd the common mode, the share, the calibration
+range, the start-up and the booster loops held their limits at every
+crossing, and every opmargin bound held except one.
+
+The common-mode loop's phase margin and unity-gain frequency from the cmloop
+run of commit 966ea82, at bias_scale 0.8 / 1.0 / 1.2:
+
+| crossing | phase margin (deg) | unity gain (kHz) |
+|---|---|---|
+| limit | at least 55 | |
+| ss_hot | 74.16 / 74.81 / 75.86 | 102.5 / 102.1 / 98.9 |
+| ff_cold | 60.46 / 61.00 / 61.53 | 252.8 / 261.2 / 265.4 |
+| ff_hot_low | 73.78 / 74.66 / 76.57 | 106.2 / 105.4 / 101.5 |
+| sf | 67.45 / 67.75 / 68.23 | 169.1 / 172.9 / 173.8 |
+| fs | 67.33 / 67.58 / 68.03 | 169.9 / 173.9 / 175.0 |
+| ss_res_bcs | 68.36 / 68.87 / 69.61 | 192.4 / 194.7 / 193.2 |
+| ff_res_wcs | 67.61 / 67.76 / 68.09 | 142.2 / 146.2 / 147.7 |
+
+The loop holds 55 deg at every crossing. It is lowest at ff_cold, where fast,
+cold transistors at 1.32 V give the error amplifier and the sinks their
+highest gain, and signoff/cromag.toml judges that case in CI as the row
+cm_phase_margin_cold (ff_hot taken to -20 C).
 
 ## Miss
 

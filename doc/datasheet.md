@@ -277,7 +277,7 @@ the loop's phase margin with 0.5 pF of wiring on each drain.
 
 Each output has a 200 kOhm rppd to vdd and a cascoded NMOS sink. Source
 followers on both outputs and on vcm, a 600 kOhm averaging network and a
-degenerated PMOS-input error amplifier with 2 pF of MIM drive the sinks' gates.
+degenerated PMOS-input error amplifier with 2.6 pF of MIM drive the sinks' gates.
 Each DAC sinks 8 nA units from a drain, Icalp from d1 and Icaln from d2, so
 after a trim both buffers carry the share plus half the sensor offset. A
 continuous-time preamplifier (gain 7 to 10) feeds a StrongARM latch with an SR
@@ -330,26 +330,29 @@ corner.
 The sign-off corners move process, supply, temperature and the passives
 together, so each block's shortest bench was also run once at the crossings
 that the specification's ranges allow (`make -j4 crossings` on commit 759c7bd,
-core extracted, crossings document). Every locked limit holds at every
-crossing:
+core extracted, crossings document). In that run the common mode, the
+calibration range, the start-up and the booster loop held their limits at
+every crossing. The common-mode loop's phase margin was run at the crossings
+later, by itself, on commit 966ea82 (`make build/crossings/cmloop.txt`), and
+held 55 deg at every crossing:
 
-| crossing | vcm_error (mV) | cal. range (uA) | start-up (us) | booster PM (deg) | sensor margin (mV) |
-|---|---|---|---|---|---|
-| limit or bound | at most 30 | at least 0.9 | at most 50 | at least 55 | at least 50 |
-| ss, 1.08 V, 85 C | 6.30 | 1.045 | 12.8 | 64.8 | 54.1 |
-| ff, 1.32 V, -20 C | 2.23 | 1.050 | 10.5 | 59.9 | 50.5 |
-| ff, 1.08 V, 85 C, res wcs | 16.21 | 1.085 | 12.2 | 64.1 | **49.6** |
-| sf, 1.2 V, 27 C | 1.89 | 1.046 | 11.5 | 62.2 | 55.1 |
-| fs, 1.2 V, 27 C | 1.54 | 1.046 | 11.4 | 62.1 | 51.9 |
-| ss, 1.08 V, -20 C, res bcs | 2.46 | 1.026 | 11.3 | 62.0 | 51.6 |
-| ff, 1.32 V, 85 C, res wcs | 1.67 | 1.098 | 11.8 | 63.1 | 57.7 |
+| crossing | vcm_error (mV) | cal. range (uA) | start-up (us) | booster PM (deg) | sensor margin (mV) | CM loop PM (deg) |
+|---|---|---|---|---|---|---|
+| limit or bound | at most 30 | at least 0.9 | at most 50 | at least 55 | at least 50 | at least 55 |
+| ss, 1.08 V, 85 C | 6.30 | 1.045 | 12.8 | 64.8 | 54.1 | 74.2 |
+| ff, 1.32 V, -20 C | 2.23 | 1.050 | 10.5 | 59.9 | 50.5 | 60.5 |
+| ff, 1.08 V, 85 C, res wcs | 16.21 | 1.085 | 12.2 | 64.1 | **49.6** | 73.8 |
+| sf, 1.2 V, 27 C | 1.89 | 1.046 | 11.5 | 62.2 | 55.1 | 67.5 |
+| fs, 1.2 V, 27 C | 1.54 | 1.046 | 11.4 | 62.1 | 51.9 | 67.3 |
+| ss, 1.08 V, -20 C, res bcs | 2.46 | 1.026 | 11.3 | 62.0 | 51.6 | 68.4 |
+| ff, 1.32 V, 85 C, res wcs | 1.67 | 1.098 | 11.8 | 63.1 | 57.7 | 67.6 |
 
-The common-mode error and the sensor margin are the worst over bias_scale 0.8,
-1.0 and 1.2. The crossings were run with the first cut's DACs at the outputs
-and the comparator without its preamplifier, and have not been run again
-since. One crossing case of the new trim was run by itself: at ff, 1.08 V,
-85 C, res wcs and bias_scale 1.2, with Icaln at code 112 and a 1.08 uA sensor
-offset, the output common mode sat 24.9 mV low (`signoff sim` of the cm bench
+The common-mode error, the sensor margin and the CM loop's phase margin are
+the worst over bias_scale 0.8, 1.0 and 1.2. The run of 759c7bd had the first
+cut's DACs at the outputs and the comparator without its preamplifier, and its
+benches have not been run at the crossings again since. One crossing case
+of the new trim was run by itself: at ff, 1.08 V, 85 C, res wcs and
+bias_scale 1.2, with Icaln at code 112 and a 1.08 uA sensor offset, the output common mode sat 24.9 mV low (`signoff sim` of the cm bench
 on crossings/cromag_crossings.toml with the DACs of 1u x 64u, before the units
 became 2u x 32u), inside the 30 mV.
 
@@ -378,8 +381,8 @@ became 2u x 32u), inside the 30 mV.
   document, row 39).
 - The DAC gate line's 20k does not filter the 1 Hz to 1 kHz band, so the DAC
   reference's feed adds about 0.2 nA of noise with one DAC on.
-- The corner crossings were last run before the DACs moved to the drains and
-  the preamplifier went in.
+- Apart from the common-mode loop's phase margin, the corner crossings were
+  last run before the DACs moved to the drains and the preamplifier went in.
 - Noise is from .noise only. The comparator's noise is an estimate, and no
   bench adds noise to a transient.
 - The model's transfer is straight between hard clips, its bandwidth is a
