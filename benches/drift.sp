@@ -3,11 +3,12 @@
 .include benches/flip.inc
 .param supply_ramp=1 held=0
 
-* A relative tolerance of 1e-3 halves the time points of this long run, which
-* holds three flip searches. At tt, offset samples 1 and 8 gave the same codes
-* and flip currents as with 1e-4, but some offset runs at ss_cold stopped at a
-* clock edge with 1e-3, so the offset bench itself keeps the header's 1e-4.
-.options reltol=1e-3
+* A looser relative tolerance than the header's 1e-4 saves time points in this
+* long run, which holds three flip searches. With 1e-3 sample 4 stopped with a
+* time step too small just after a rising clock edge, so we take 5e-4. Some
+* offset runs at ss_cold stopped at a clock edge with 1e-3, so the offset bench
+* itself keeps the header's 1e-4.
+.options reltol=5e-4
 
 * no flip search while the offset search runs
 .param flip_start=1

@@ -77,3 +77,24 @@ extracted core) unless a sample is named:
 Slower edges did not help, because the step still grew to several ns inside
 the edge. The bench keeps reltol 1e-3. At ss_cold, samples 3 and 9 gave the
 same codes and the same flip to 1 pA at 1e-3 and at 1e-4.
+
+## Drift sample 4 after the larger Ccomp
+
+When the common-mode loop's Ccomp grew from 36u x 36u to 42u x 42u, drift
+sample 4 at tt stopped with a time step too small at 95.0204 us, 0.4 ns after
+the end of a rising clock edge, in the CI run of commit 10beab9, and the
+stretch drift row had no figure. The same deck with the old Ccomp completes.
+Single copies of that run's deck (one at a time beside other work) gave:
+
+| change to the drift deck | CPU | result |
+|---|---|---|
+| none (reltol 1e-3) | 81 s | stops at 95.0204 us |
+| three flat 4 ns segments after each rising edge | 87 s | completes |
+| ten 2 ns segments on each rising edge | 78 s | completes |
+| reltol 5e-4 | 100 s | completes |
+| reltol 1e-4 | 168 s | completes |
+
+The clock changes would touch every clocked bench through benches/clock.inc,
+so the drift bench alone now runs at reltol 5e-4. All five drift samples then
+complete, with a worst drift of 16.994 nA at tt sample 1 (`signoff sim -j 5
+signoff/cromag.toml drift --corner tt`, 617 s of CPU for the five runs).
