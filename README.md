@@ -31,11 +31,11 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on a clean clone of
-commit 329c927 on 2026-12-21, with HOME empty and shared/ beside it.
+commit 7ee2aca on 2026-12-22, with HOME empty and shared/ beside it.
 signoff/cromag.toml ended in SIGNOFF OPEN, with every planted fault caught and
 one row of the project's own open: the buffer margin during the search at
 ff_hot, which is on the pending list. signoff/cromag_core.toml ended in SIGNOFF
-PASS, and the 226 tests passed. The core (cromag_core) is simulated from its
+PASS, and the 227 tests passed. The core (cromag_core) is simulated from its
 drawn layout, extracted by Magic with capacitance only, in every row; the other
 cells are schematics. The datasheet (doc/datasheet.md) gives the same figures
 with their margins, the curves and the trim sequence.
@@ -52,10 +52,10 @@ with their margins, the curves and the trim sequence.
 | calibration range, each DAC | at least 0.9 uA | 1.017 | 0.944 | 1.142 | met |
 | output common mode error, worst deviation, bias_scale 0.8 to 1.2 | at most 30 mV | 1.96 | 2.03 | 3.94 | met |
 | input noise, 1 Hz to 1 kHz, Icaln at code 112 with a 0.9 uA sensor offset | at most 2 nA rms | 1.097 | 1.164 | 1.044 | met |
-| CM loop phase margin | at least 55 deg | 61.6 | 64.6 | 60.6 | met |
+| CM loop phase margin | at least 55 deg | 67.7 | 70.1 | 66.9 | met |
 | booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 58.8 | 59.1 | 59.4 | met |
-| supply current with sensor and ibias | at most 70 uA | 45.0 |  |  | met |
-| start-up after a 10 us ramp | at most 50 us | 11.5 | 12.4 | 10.9 | met |
+| supply current with sensor and ibias | at most 70 uA | 47.8 |  |  | met |
+| start-up after a 10 us ramp | at most 50 us | 12.3 | 13.5 | 11.6 | met |
 | model transimpedance against the channel's (model bench) | at most 5% | 0.00009 | | | met |
 | common-mode rejection at 1 kHz over 10 samples | at least 60 dB | 45.4 |  |  | stretch, missed |
 | search logic bench: failures, unknown outputs | 0 | 0, 0 | | | met |
@@ -65,18 +65,17 @@ with their margins, the curves and the trim sequence.
 | core area (drawn) | none | 63,369 um2 | | | reported |
 | smaller buffer share of the drawn core, 10 samples (cromag_core.toml) | at least 0.1 uA | 0.374 | 0.376 | 0.399 | met |
 
-The flow rows come from `signoff sim` of the flow bench on commit d6aa0e8,
-whose search logic samples start at every falling edge after the reset
-release. They are judged at tt only, because the flow runs once and times the
+The flow rows are judged at tt only, because the flow runs once and times the
 slow and fast Liberty corners itself (search logic flow document). The model
 bench prints its agreement at every corner, 0.0001% at ss_cold and 0.0005% at
 ff_hot, and the model document explains why it is so close.
 
-The project's own rows, from the CI run of 329c927:
+The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | model transimpedance (model bench) | at least 140 kOhm | 198.1 | 216.9 | 179.7 |
+| CM loop phase margin at ff_hot's process, supply and passives at -20 C, bias_scale 0.8 to 1.2 | at least 55 deg | | | 60.5 |
 | output after the search, referred to the input, worst of 10 samples (offset bench) | at most 30 nA | 8.1 | 7.6 | 12.0 |
 | channel step after the search at bias_scale 0.8 with a 0.72 uA sensor offset | at least 140 kOhm | 198.7 | 217.4 | 180.4 |
 | range bench: step of +-0.5 uA, codes held at the null of a -0.9 or +0.9 uA offset | at least 140 kOhm | 198.7 | 217.4 | 180.5 |
@@ -168,41 +167,42 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-The last CI run, of commit e63d34d (the comp bench's script sharing the flip
-search's check, and documents, after 329c927), took 975 s of wall time and
-6,306 s of CPU time (6,244 s user, 61 s system) on an 8-core machine with a
-2.0 GHz Xeon, with no other work on the machine, and every figure in
-values.csv equal to that of 329c927. The run of 329c927 took 1,051 s and
-6,823 s (6,756 s user, 67 s system). Both are under the 7,000 s that CI is held
-to. An earlier CI run, of commit 54cbeb0, with two other simulations beside it
-on the machine, spent 6,656 s of CPU on signoff/cromag.toml alone before it
-stopped on the CMFB fault, so the budget holds only on a quiet machine
-(design-failure note on CI time). Each bench's share of the run of e63d34d, as
-the sum of its runs' wall times from their run folders' file times, eight runs
-at a time on eight cores and one ngspice thread each:
+The last CI run, of commit 7ee2aca, took 633 s of wall time and 4,317 s of CPU
+time (4,271 s user, 46 s system) on an 8-core AMD EPYC machine with no other
+simulation beside it. The runs of 329c927 and e63d34d before it took 6,823 s
+and 6,306 s of CPU on an 8-core machine with a 2.0 GHz Xeon. Benches that did
+not change ran 1.3 to 1.5 times faster here (offset 2,340 s there and 1,773 s
+here, channel 688 s and 447 s), so this run would take about 5,600 to 6,500 s
+on the Xeon, under the 7,000 s that CI is held to. It was not run there. An
+earlier CI run, of commit 54cbeb0, with two other simulations beside it on the
+Xeon, spent 6,656 s of CPU on signoff/cromag.toml alone before it stopped on
+the CMFB fault, so the budget holds only on a quiet machine (design-failure
+note on CI time). Each bench's share of the run of 7ee2aca, as the sum of its
+runs' wall times from their run folders' file times, eight runs at a time on
+eight cores and one ngspice thread each:
 
 | bench | runs | each (s) | in all (s) |
 |---|---|---|---|
-| offset | 30 | 65 to 97 | 2,340 |
-| channel | 6 | 104 to 128 | 688 |
-| drift | 5 | 107 to 114 | 549 |
-| cm | 12, and 9 more for the CMFB fault | 32 to 51 | 501 |
-| boostloop | 6 | 37 to 87 | 327 |
-| ac | 13 | 18 to 24 | 277 |
-| range | 6 | 24 to 43 | 191 |
-| dac | 30 | 4 to 11 | 175 |
-| flow | 1 | 108 | 108 |
-| calrange | 3 | 33 to 37 | 106 |
-| opmargin | 9 | 7 to 11 | 87 |
-| model | 3, and 3 more for the Ibp fault | 26 to 31 | 85 |
-| cmloop | 3 | 18 to 23 | 61 |
-| startup | 3 | 16 to 22 | 56 |
-| supply | 1 | 32 | 32 |
-| noise | 3 | 9 to 13 | 31 |
-| comp | 3 | 8 to 9 | 26 |
+| offset | 30 | 50 to 75 | 1,773 |
+| drift | 5 | 91 to 99 | 472 |
+| channel | 6 | 54 to 100 | 447 |
+| cm | 12 | 18 to 32 | 287 |
+| ac | 13 | 11 to 27 | 215 |
+| boostloop | 6 | 23 to 62 | 212 |
+| range | 6 | 13 to 21 | 93 |
+| dac | 30 | 2 to 5 | 87 |
+| cmloop | 6 | 12 to 15 | 80 |
+| flow | 1 | 65 | 65 |
+| calrange | 3 | 17 to 23 | 59 |
+| model | 3 | 19 to 22 | 59 |
+| opmargin | 9 | 4 to 6 | 50 |
+| startup | 3 | 14 to 16 | 44 |
+| supply | 1 | 23 | 23 |
+| noise | 3 | 6 to 8 | 21 |
+| comp | 3 | 5 | 15 |
 
-The specification's runs come to 5,640 s. The faults (169 s of wall time at two
-runs at a time), cromag_core.toml (its core bench, DRC, LVS and extraction),
+The specification's runs come to 4,003 s. The faults (78 s of wall time in
+signoff's log), cromag_core.toml (its core bench, DRC, LVS and extraction),
 the build and the tests take the rest.
 
 The flow runs on one core inside signoff, which sets OMP_NUM_THREADS to 1. By

@@ -161,6 +161,27 @@ crossings/cromag_crossings.toml with the 1u x 64u DAC units, core extracted),
 and in the CI run of commit 329c927 it reads 3.9 mV high in the second
 (ff_hot, bias_scale 0.8).
 
+## Common-mode loop
+
+The error amplifier's output, vcmfb, carries 42u x 42u of MIM (2.65 pF at
+typical in an ac run of the capacitor alone) to vss, which sets the loop's dominant pole. The pair runs near weak
+inversion at 0.25 uA a side, so its transconductance, and with it the loop's
+unity-gain frequency, rise as the transistors get fast and cold, while the
+second pole at the outputs (the 200 kOhm loads with 1 pF and the comparator)
+stays put. The capacitor is sized for fast transistors at 1.32 V and -20 C
+with the bcs passives. The CI run of commit 7ee2aca gave these, core
+extracted:
+
+| cmloop | tt | ss_cold | ff_hot | ff_hot at -20 C, bias_scale 0.8 / 1.0 / 1.2 |
+|---|---|---|---|---|
+| phase margin (deg) | 67.66 | 70.06 | 66.94 | 60.46 / 61.00 / 61.53 |
+| unity gain (kHz) | 173.4 | 142.3 | 192.3 | 252.8 / 261.2 / 265.4 |
+
+With an ideal 1 pF in place of each output's MIM the worst case, bias_scale
+0.8 at -20 C, read 59.3 deg (scratch copies of the bench's run decks, not
+kept), because the MIM at bcs is below 1 pF. The loop's margin at every
+crossing is in the crossings document.
+
 ## Comparator
 
 cromag_comp is a continuous-time preamplifier in front of a StrongARM latch,

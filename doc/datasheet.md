@@ -78,7 +78,7 @@ digital supply and has these ports:
 ## Performance
 
 Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
-clone of commit 329c927 on 2026-12-21, with HOME empty. The core is simulated
+clone of commit 7ee2aca on 2026-12-22, with HOME empty. The core is simulated
 from its extraction and the rest of the channel from its schematics, on
 transistors. The model rows are from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column
@@ -97,10 +97,11 @@ model bench printed there.
 | calibration range, each DAC | at least 0.9 uA | 1.017 | 0.944 | 1.142 | 0.044 uA | extracted |
 | output common mode error, bias_scale 0.8 to 1.2 | at most 30 mV | 1.96 | 2.03 | 3.94 | 26.1 mV | extracted |
 | input noise, 1 Hz to 1 kHz, Icaln at code 112 with a 0.9 uA sensor offset | at most 2 nA rms | 1.097 | 1.164 | 1.044 | 0.836 nA | extracted |
-| common-mode loop phase margin | at least 55 deg | 61.6 | 64.6 | 60.6 | 5.6 deg | extracted |
+| common-mode loop phase margin | at least 55 deg | 67.7 | 70.1 | 66.9 | 11.9 deg | extracted |
+| common-mode loop phase margin at ff_hot's process, supply and passives at -20 C, bias_scale 0.8 to 1.2 (the project's own) | at least 55 deg | | | 60.5 | 5.5 deg | extracted |
 | booster loop phase margin, worse side, 0.5 pF on each drain | at least 55 deg | 58.8 | 59.1 | 59.4 | 3.8 deg | extracted |
-| supply current, sensor and ibias included | at most 70 uA | 45.0 | | | 25.0 uA | extracted |
-| start-up after a 10 us supply ramp | at most 50 us | 11.5 | 12.4 | 10.9 | 37.6 us | extracted |
+| supply current, sensor and ibias included | at most 70 uA | 47.8 | | | 22.2 uA | extracted |
+| start-up after a 10 us supply ramp | at most 50 us | 12.3 | 13.5 | 11.6 | 36.5 us | extracted |
 | model transimpedance against the channel's | at most 5% | 0.00009 | 0.0001 | 0.0005 | 5.0% | model |
 | model transimpedance (the project's own row) | at least 140 kOhm | 198.1 | 216.9 | 179.7 | 39.7 kOhm | model |
 | offset at 0 C and 70 C after a 27 C trim, worst of 5 samples (stretch) | at most 40 nA | 17.0 | | | 23.0 nA | extracted |
@@ -224,7 +225,7 @@ again whenever it wants, with rst_n, start and done. The codes stay on the
 DAC inputs until the next search.
 
 1. Hold rst_n low while the supply and ibias come up. The outputs settle
-   within 12.2 us of the start of a 10 us supply ramp at every corner
+   within 13.5 us of the start of a 10 us supply ramp at every corner
    (start-up bench). The benches release rst_n at 12 us.
 2. Raise start for at least one clock period, changing it 1 ns to 1 us after
    a rising clock edge that comes after the one rst_n was released after, so
@@ -287,7 +288,7 @@ latch, which reads the outputs once a clock period.
 
 The channel's input-referred noise from 1 Hz to 1 kHz is given in the
 performance table. The noise bench prints each part's share of the power, and
-at tt in the CI run of commit 329c927 (Icaln at code 112 with a 0.9 uA sensor
+at tt in the CI run of commit 7ee2aca (Icaln at code 112 with a 0.9 uA sensor
 offset, core extracted) the split of the 1.097 nA is:
 
 | part | nA rms | share of the power |
@@ -311,7 +312,8 @@ The search is 25 registers. After the stock OpenROAD flow for ihp-sg13g2 it
 is 180 cells on a 124 um square die (search logic flow document, from
 `signoff sim` of the flow bench on commit d6aa0e8). OpenSTA times it at the
 slow Liberty (1.08 V, 125 C) and the fast one (1.32 V, -40 C) with a 5%
-derate. The figures below are from that flow bench run:
+derate. The figures below are from that flow bench run, and the flow bench of
+the CI run named under Performance gave the same five:
 
 | figure | limit | value |
 |---|---|---|

@@ -63,7 +63,7 @@ counted as setup and hold. The STA session fails if any driven net lacks
 parasitics or if check_setup finds an unclocked register or an unconstrained
 endpoint.
 
-From `signoff sim signoff/cromag.toml flow --corner tt` on commit d6aa0e8:
+From `signoff sim signoff/cromag.toml flow --corner tt` on commit d6aa0e8 (the flow bench of the CI run of commit 7ee2aca gave the same five figures):
 
 | figure | limit | value |
 |---|---|---|

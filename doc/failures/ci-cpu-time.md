@@ -206,3 +206,10 @@ before it stopped on the CMFB fault, so a busy machine takes the run over the
 budget.
 The last CI run, of commit e63d34d, gave the same figures in 6,306 s of CPU
 (6,244 s user, 61 s system) and 16 minutes of wall time.
+
+The CI run of commit 7ee2aca, with the cm_phase_margin_cold row's three
+cmloop runs and the drift bench at reltol 5e-4, took 4,317 s of CPU (4,271 s
+user, 46 s system) and 10.5 minutes of wall time on an 8-core AMD EPYC
+machine with no other work on it. That machine ran unchanged benches 1.3 to
+1.5 times faster than the Xeon, so the run was not timed on the Xeon itself
+(README).
