@@ -47,10 +47,8 @@ module cromag_search (
     if (bit_index != 3'd0) next_code = next_code | (mask >> 1);
   end
 
-  // start as seen at the last falling edge. Every falling edge after the
-  // release samples it, also one that does not act below because no rising
-  // edge came before it, so a start raised after that edge is taken at the
-  // next. A start held high through reset is never seen low and begins nothing.
+  // Sampled at every falling edge after the release, also one that acts on
+  // nothing below. A start held high through reset is never seen low.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) start_seen <= 1'b1;
     else start_seen <= start;

@@ -63,12 +63,9 @@ module tb_cromag_search;
   int done_rises = 0;
   int done_fall = 0;
 
-  real done_time = 0.0;
-
   always @(posedge done) begin
     done_rises++;
     done_fall = falls;
-    done_time = $realtime;
   end
 
   // unknown outputs once reset has been applied
@@ -215,8 +212,7 @@ module tb_cromag_search;
   // the release, and the search begins at the falling edge after the raise.
   task automatic case_start_after_release();
     logic [6:0] p, n;
-    int rises;
-    real seen_time;
+    int begin_fall, rises;
     offset_na = 211.0;
     ideal(offset_na, p, n);
     after_rise();
@@ -226,16 +222,15 @@ module tb_cromag_search;
     rises = done_rises;
     @(posedge clk);
     #100 start = 1'b1;
-    seen_time = $realtime + PERIOD_NS / 2 - 100.0;
+    begin_fall = falls + 1;
     @(posedge clk);
     #100 start = 1'b0;
     after_rise(DECISIONS + 2);
     searches++;
     if (done_rises != rises + 1)
       miss("start_after_release", $sformatf("done rose %0d times", done_rises - rises));
-    else if (done_time - seen_time != DECISIONS * PERIOD_NS)
-      miss("start_after_release", $sformatf("done %0.1f us after the falling edge that saw start",
-                                            (done_time - seen_time) / 1000.0));
+    else if (done_fall != begin_fall + DECISIONS)
+      miss("start_after_release", $sformatf("done after %0d decisions", done_fall - begin_fall));
     if (code_p !== p || code_n !== n)
       miss("start_after_release", $sformatf("p=%0d n=%0d, ideal p=%0d n=%0d", code_p, code_n, p,
                                             n));

@@ -105,7 +105,7 @@ which run outside CI and were last run before the DACs moved to the drains,
 every margin held except the sensor halves at 1.08 V, 85 C and fast process,
 which were up to 0.4 mV short of 50 mV (crossings document, and
 signoff/pending). The common-mode loop was run at every crossing on commit
-966ea82 and kept 60.5 deg or more, lowest with fast transistors at 1.32 V and
+966ea82 (core extracted) and kept 60.5 deg or more, lowest with fast transistors at 1.32 V and
 -20 C, which CI judges as the row cm_phase_margin_cold.
 
 The buffer margin during the search at ff_hot is the one row that fails. Each

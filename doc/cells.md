@@ -164,7 +164,7 @@ and in the CI run of commit 329c927 it reads 3.9 mV high in the second
 ## Common-mode loop
 
 The error amplifier's output, vcmfb, carries 42u x 42u of MIM (2.65 pF at
-typical in an ac run of the capacitor alone) to vss, which sets the loop's dominant pole. The pair runs near weak
+typical, the kit's model in an ac run of the capacitor alone) to vss, which sets the loop's dominant pole. The pair runs near weak
 inversion at 0.25 uA a side, so its transconductance, and with it the loop's
 unity-gain frequency, rise as the transistors get fast and cold, while the
 second pole at the outputs (the 200 kOhm loads with 1 pF and the comparator)
@@ -178,8 +178,8 @@ extracted:
 | unity gain (kHz) | 173.4 | 142.3 | 192.3 | 252.8 / 261.2 / 265.4 |
 
 With an ideal 1 pF in place of each output's MIM the worst case, bias_scale
-0.8 at -20 C, read 59.3 deg (scratch copies of the bench's run decks, not
-kept), because the MIM at bcs is below 1 pF. The loop's margin at every
+0.8 at -20 C, read 59.3 deg (scratch copies of the bench's run decks, core
+extracted, not kept), because the MIM at bcs is below 1 pF. The loop's margin at every
 crossing is in the crossings document.
 
 ## Comparator

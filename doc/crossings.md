@@ -36,7 +36,7 @@ while other simulations shared the machine.
 cmloop joined the crossings later and was run by itself on 2026-12-22 with
 `make build/crossings/cmloop.txt` on the design of commit 966ea82, whose
 common-mode loop has 42u x 42u of MIM on vcmfb. It ran at each crossing with
-`--at bias_scale=0.8,1.0,1.2`, in 5 minutes of wall time and 303 s of CPU
+`--at bias_scale=0.8,1.0,1.2`, core extracted, in 5 minutes of wall time and 303 s of CPU
 time. The other benches were not run again on that commit.
 
 ## Results

@@ -335,7 +335,8 @@ that the specification's ranges allow (`make -j4 crossings` on commit 759c7bd,
 core extracted, crossings document). In that run the common mode, the
 calibration range, the start-up and the booster loop held their limits at
 every crossing. The common-mode loop's phase margin was run at the crossings
-later, by itself, on commit 966ea82 (`make build/crossings/cmloop.txt`), and
+later, by itself, on commit 966ea82 (`make build/crossings/cmloop.txt`, core
+extracted), and
 held 55 deg at every crossing:
 
 | crossing | vcm_error (mV) | cal. range (uA) | start-up (us) | booster PM (deg) | sensor margin (mV) | CM loop PM (deg) |

@@ -4,4 +4,4 @@ The cm bench used to start each of its two transients from an operating point wi
 
 The bench no longer needs an operating point. It powers the channel up from zero (uic, with the 10 us supply ramp) while a bench conductance of 1 mS holds each output at its start level, ramped with the supply, and lets go at 30 us. Every other node has settled by then, so the loop starts from the rail as the test intends, and it has 60 us to recover before the figure is read over the last 20 us. A single run at ss_cold, bias_scale 1.0, then held the outputs at 1.075 V and at 0.012 V until 30 us and settled both to 0.7474 V within 10 us (vcm_error 2.588 mV), in 37 s of CPU for both transients in place of about 100 s.
 
-To save CI time the outputs are now let go at 20 us and the runs end at 70 us, which leaves 50 us to recover before the same 20 us window. The channel has settled by 13.5 us after the start of its supply ramp at every sign-off corner (start-up bench, CI run of commit 7ee2aca).
+To save CI time the outputs are now let go at 20 us and the runs end at 70 us, which leaves 50 us to recover before the same 20 us window. The channel has settled by 13.5 us after the start of its supply ramp at every sign-off corner (start-up bench, CI run of commit 7ee2aca, core extracted).

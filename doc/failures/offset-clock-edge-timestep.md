@@ -84,7 +84,7 @@ When the common-mode loop's Ccomp grew from 36u x 36u to 42u x 42u, drift
 sample 4 at tt stopped with a time step too small at 95.0204 us, 0.4 ns after
 the end of a rising clock edge, in the CI run of commit 10beab9, and the
 stretch drift row had no figure. The same deck with the old Ccomp completes.
-Single copies of that run's deck (one at a time beside other work) gave:
+Single copies of that run's deck (core extracted, several at a time beside other work) gave:
 
 | change to the drift deck | CPU | result |
 |---|---|---|
