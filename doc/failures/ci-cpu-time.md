@@ -213,3 +213,6 @@ user, 46 s system) and 10.5 minutes of wall time on an 8-core AMD EPYC
 machine with no other work on it. That machine ran unchanged benches 1.3 to
 1.5 times faster than the Xeon, so the run was not timed on the Xeon itself
 (README).
+The run of commit 6958e7e, with the same benches, took 3,864 s of CPU (3,817 s
+user, 47 s system) and 9.7 minutes on the same machine, so two runs
+of the same benches there differ by about a tenth.
