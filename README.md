@@ -31,8 +31,8 @@ adds Iin/2 to Id1 and takes Iin/2 from Id2.
 ## Results
 
 Every figure below comes from the CI run of `bash .ci/run` on a clean clone of
-commit 6958e7e on 2026-12-22, with HOME empty and shared/ beside it (the run
-of 7ee2aca gave the same figures).
+commit ebde3d3 on 2026-12-22, with HOME empty and shared/ beside it (the runs
+of 7ee2aca and 6958e7e gave the same figures).
 signoff/cromag.toml ended in SIGNOFF OPEN, with every planted fault caught and
 one row of the project's own open: the buffer margin during the search at
 ff_hot, which is on the pending list. signoff/cromag_core.toml ended in SIGNOFF
@@ -168,43 +168,43 @@ build. On a fresh machine these two commands do all the set-up:
     make sim BENCH=channel CORNER=tt    # the main job: the whole channel trims itself and is stepped at typical
     make test                           # the tests
 
-The CI run of commit 6958e7e took 582 s of wall time and 3,864 s of CPU
-time (3,817 s user, 47 s system) on an 8-core AMD EPYC machine with no other
-simulation beside it. The run of 7ee2aca on the same machine took
-4,317 s. The runs of 329c927 and e63d34d before them took 6,823 s and 6,306 s
-on an 8-core machine with a 2.0 GHz Xeon. Benches that did not change ran 1.3
-to 1.7 times faster on the EPYC machine (offset 2,340 s on the Xeon against
-1,773 s and 1,350 s, channel 688 s against 447 s and 420 s), so these runs
-would take about 5,600 to 6,700 s on the Xeon, under the 7,000 s that CI is
-held to. They were not run there. An earlier CI run, of commit 54cbeb0, with
-two other simulations beside it on the Xeon, spent 6,656 s of CPU on
-signoff/cromag.toml alone before it stopped on the CMFB fault, so the budget
-holds only on a quiet machine (design-failure note on CI time). Each bench's
-share of the run of 6958e7e, as the sum of its runs' wall times from their run
-folders' file times, eight runs at a time on eight cores and one ngspice
-thread each:
+The last CI run, of commit ebde3d3, took 546 s of wall time and 3,591 s of CPU
+time (3,548 s user, 42 s system) on an 8-core AMD EPYC machine with no other
+simulation beside it. The runs of 7ee2aca and 6958e7e on the same machine,
+with the same benches, took 4,317 s and 3,864 s. The runs of 329c927 and
+e63d34d before them took 6,823 s and 6,306 s on an 8-core machine with a
+2.0 GHz Xeon. Benches that did not change ran 1.3 to 1.8 times faster on the
+EPYC machine (offset 2,340 s on the Xeon against 1,297 to 1,773 s, channel
+688 s against 384 to 447 s), so these runs would take about 5,600 to 6,700 s
+on the Xeon, under the 7,000 s that CI is held to. They were not run there.
+An earlier CI run, of commit 54cbeb0, with two other simulations beside it on
+the Xeon, spent 6,656 s of CPU on signoff/cromag.toml alone before it stopped
+on the CMFB fault, so the budget holds only on a quiet machine (design-failure
+note on CI time). Each bench's share of the run of ebde3d3, as the sum of its
+runs' wall times from their run folders' file times, eight runs at a time on
+eight cores and one ngspice thread each:
 
 | bench | runs | each (s) | in all (s) |
 |---|---|---|---|
-| offset | 30 | 37 to 53 | 1,350 |
-| channel | 6 | 69 to 72 | 420 |
-| drift | 5 | 75 to 84 | 389 |
-| cm | 12 | 19 to 34 | 300 |
-| boostloop | 6 | 26 to 62 | 223 |
-| ac | 13 | 11 to 18 | 177 |
-| range | 6 | 16 to 25 | 115 |
-| dac | 30 | 2 to 5 | 96 |
-| cmloop | 6 | 12 to 19 | 87 |
-| flow | 1 | 75 | 75 |
-| opmargin | 9 | 5 to 11 | 62 |
-| model | 3 | 18 to 21 | 59 |
-| calrange | 3 | 17 to 20 | 58 |
-| startup | 3 | 12 to 13 | 37 |
-| noise | 3 | 7 to 9 | 24 |
-| supply | 1 | 21 | 21 |
-| comp | 3 | 5 to 7 | 18 |
+| offset | 30 | 36 to 53 | 1,297 |
+| drift | 5 | 74 to 83 | 389 |
+| channel | 6 | 57 to 70 | 384 |
+| cm | 12 | 18 to 23 | 244 |
+| boostloop | 6 | 23 to 52 | 191 |
+| ac | 13 | 11 to 15 | 175 |
+| range | 6 | 13 to 21 | 98 |
+| dac | 30 | 2 to 5 | 91 |
+| cmloop | 6 | 10 to 14 | 74 |
+| flow | 1 | 67 | 67 |
+| model | 3 | 18 to 19 | 55 |
+| opmargin | 9 | 5 to 7 | 52 |
+| calrange | 3 | 14 to 16 | 44 |
+| startup | 3 | 10 to 12 | 33 |
+| noise | 3 | 6 to 7 | 20 |
+| supply | 1 | 19 | 19 |
+| comp | 3 | 5 | 16 |
 
-The specification's runs come to 3,509 s. The faults (92 s of wall time in
+The specification's runs come to 3,250 s. The faults (89 s of wall time in
 signoff's log), cromag_core.toml (its core bench, DRC, LVS and extraction),
 the build and the tests take the rest.
 

@@ -78,8 +78,8 @@ digital supply and has these ports:
 ## Performance
 
 Every figure in this table comes from one run of `bash .ci/run` (CI) on a clean
-clone of commit 6958e7e on 2026-12-22, with HOME empty (the run of 7ee2aca
-gave the same figures). The core is simulated
+clone of commit ebde3d3 on 2026-12-22, with HOME empty (the runs of 7ee2aca
+and 6958e7e gave the same figures). The core is simulated
 from its extraction and the rest of the channel from its schematics, on
 transistors. The model rows are from the model bench of the same run, whose
 parameters come from block simulations made in that run. The margin column

@@ -214,5 +214,6 @@ machine with no other work on it. That machine ran unchanged benches 1.3 to
 1.5 times faster than the Xeon, so the run was not timed on the Xeon itself
 (README).
 The run of commit 6958e7e, with the same benches, took 3,864 s of CPU (3,817 s
-user, 47 s system) and 9.7 minutes on the same machine, so two runs
-of the same benches there differ by about a tenth.
+user, 47 s system) and 9.7 minutes on the same machine, and that of
+ebde3d3 3,591 s (3,548 s user, 42 s system) and 9.1 minutes, so three runs of
+the same benches on one machine spread by a fifth.
