@@ -210,9 +210,9 @@ The last CI run, of commit e63d34d, gave the same figures in 6,306 s of CPU
 The CI run of commit 7ee2aca, with the cm_phase_margin_cold row's three
 cmloop runs and the drift bench at reltol 5e-4, took 4,317 s of CPU (4,271 s
 user, 46 s system) and 10.5 minutes of wall time on an 8-core AMD EPYC
-machine with no other work on it. That machine ran unchanged benches 1.3 to
-1.5 times faster than the Xeon, so the run was not timed on the Xeon itself
-(README).
+machine with no other simulation beside it. Over the three runs below, that
+machine ran unchanged benches 1.3 to 1.8 times faster than the Xeon, and no
+run was timed on the Xeon itself (README).
 The run of commit 6958e7e, with the same benches, took 3,864 s of CPU (3,817 s
 user, 47 s system) and 9.7 minutes on the same machine, and that of
 ebde3d3 3,591 s (3,548 s user, 42 s system) and 9.1 minutes, so three runs of
